@@ -1,6 +1,7 @@
 RUDDER-QUAD 1 MHz tone after wake-up
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.include benches/seq_fixture.sp
 .param code=8
 .csparam half={vdd/2}
 

@@ -1,6 +1,7 @@
 RUDDER-QUAD wake-up with the sequencer in the loop
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.include benches/seq_fixture.sp
 .param code=8
 .param period=31.25n
 .csparam half={vdd/2}
