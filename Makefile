@@ -9,11 +9,12 @@ CORNER  ?= tt_027C_1v80
 RESULTS ?= build/results
 
 include rtl/Makefile
+include layout/Makefile
 
 # Benches of the whole filter, run at one corner for the main job
 BENCHES = ac trim tone wake thd iq supply noise stab startup overload
 
-.PHONY: results build pytest signoff-run pending test clean
+.PHONY: results build pytest signoff-run pending test clean crossings mismatch
 
 # Run every bench at typical and print its figures
 results: build $(addprefix $(RESULTS)/,$(addsuffix .txt,$(BENCHES)))
@@ -26,8 +27,8 @@ $(RESULTS)/%.txt: build
 	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --out $(RESULTS)/$* > $@.log 2>&1 || { tail -n 20 $@.log >&2; exit 1; }
 	@mv $@.log $@
 
-# Build the sequencer image and check the logic
-build: cosim
+# Build the sequencer image, check the logic and draw the FDCCII
+build: cosim $(FDCCII_GDS)
 	@$(MAKE) -s -f rtl/Makefile rtl-check
 
 # Run the project's own tests
@@ -48,6 +49,23 @@ pending:
 	@cat signoff/pending
 
 test: build pytest signoff-run pending
+
+# Run the rows that take the mismatch run past the CI time
+mismatch: build
+	$(SIGNOFF) run signoff/mismatch/mismatch.toml
+
+# Run the shortest bench of each block at the crossings of the ranges (outside CI)
+CROSSINGS = ss_n40C_1v98 ff_085C_1v62 ss_n40C_1v62_rclow ff_085C_1v98_rchigh
+CROSSING_BENCHES = ac iq stab startup wake supply
+crossings: build
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    echo "running $$bench at $$corner" >&2; \
+	    $(SIGNOFF) sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.txt 2>&1 \
+	        || echo "$$bench at $$corner failed" >&2; \
+	done; done
+	@grep -h '^row' build/crossings/*.txt
 
 clean:
 	rm -rf build

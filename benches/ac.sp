@@ -1,11 +1,14 @@
 RUDDER-QUAD small-signal response
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.include benches/store_hold.sp
 .param code=8
 .param rcode={40k*(0.76+0.032*code)}
 .csparam rcode={rcode}
 .param ctot=4.188p
 .csparam ctot={ctot}
+.csparam code={code}
+.csparam vdd={vdd}
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
@@ -21,6 +24,18 @@ XLD vbp vlp ibp ihp vcm 0 out_loads
 
 .control
 set num_threads=1
+
+* calibrate the offset stores, then hold them
+alter vpr dc=$&vpre
+op
+let hold_b = v(xdut.xpchg.xsb.vh)
+let hold_l = v(xdut.xpchg.xsl.vh)
+alter vholdb dc=$&hold_b
+alter vholdl dc=$&hold_l
+alter rholdb=1
+alter rholdl=1
+alter vpr dc=0
+destroy all
 save vin vbp vlp
 ac dec 200 10k 10meg
 
@@ -39,8 +54,36 @@ let resp_err_db = max(ebp_max, elp_max)
 let bp_f0_khz = f0/1e3
 let lp_dc_db = hlp[0]
 echo "resp_err_db = $&resp_err_db"
-echo "bp_peak_db = $&peak"
 echo "bp_f0_khz = $&bp_f0_khz"
 echo "lp_dc_db = $&lp_dc_db"
+
+* band-pass peak at every code
+* The sweep runs on the code 8 path only, because trim.py and tone.py run
+* this deck at other codes and read nothing but bp_f0_khz.
+if $&code = 8
+  foreach b3 0 1
+    foreach b2 0 1
+      foreach b1 0 1
+        foreach b0 0 1
+          alter @v.xt.vt0[dc] = $b0 * $&vdd
+          alter @v.xt.vt1[dc] = $b1 * $&vdd
+          alter @v.xt.vt2[dc] = $b2 * $&vdd
+          alter @v.xt.vt3[dc] = $b3 * $&vdd
+          ac dec 200 10k 10meg
+          let hbp = vdb(vbp)-vdb(vin)
+          let peak = 1e3
+          meas ac peak max hbp
+          if peak > 100
+            echo "error: no band-pass peak at trim pins $b3$b2$b1$b0"
+            quit 1
+          end
+          let trim_code = 8*$b3+4*$b2+2*$b1+$b0
+          echo "code $&trim_code"
+          echo "bp_peak_db = $&peak"
+        end
+      end
+    end
+  end
+end
 .endc
 .end

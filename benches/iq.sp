@@ -13,6 +13,7 @@ RUDDER-QUAD X-stage quiescent current and output offset
 * Measure it again whenever the X stage or its bias changes.
 .param iqtyp=28.881
 .csparam iqtyp={iqtyp}
+.csparam t_release={ton+60*period}
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
@@ -22,28 +23,23 @@ RIN vins vin 1k
 XT t0 t1 t2 t3 0 trim_pins code={code}
 XLD vbp vlp ibp ihp vcm 0 out_loads
 
-* pins as the sequencer drives them: boost for 16 cycles, precharge for 24
+* pins as the sequencer drives them: boost for 18 cycles, precharge for 48
 VEN en 0 pwl(0 0 {ton} 0 {ton+200p} {vdd})
-VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+16*period} {vdd} {ton+16*period+200p} 0)
-VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+24*period} {vdd} {ton+24*period+200p} 0)
+VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+18*period} {vdd} {ton+18*period+200p} 0)
+VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+60*period} {vdd} {ton+60*period+200p} 0)
 
 XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
 
 .control
 set num_threads=1
-save v(vbp) v(vlp) v(vcm)
-+ @m.xdut.xa.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xa.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xa.xmpzp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnzp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xa.xmpzn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnzn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpzp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnzp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpzn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnzn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpzp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnzp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpzn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnzn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vbp) v(vlp) v(vcm) v(vin) v(xdut.bp) v(xdut.lp) v(xdut.notch) v(xdut.abp) v(xdut.hp) v(xdut.hpn) v(xdut.bpc) v(xdut.clp)
++ v(xdut.xpchg.xsb.vh) v(xdut.xpchg.xsl.vh) v(xdut.xpchg.xsb.sns) v(xdut.xpchg.xsl.sns)
++ v.xdut.xa.vprobe_xmpxp#branch v.xdut.xa.vprobe_xmnxp#branch v.xdut.xa.vprobe_xmpxn#branch v.xdut.xa.vprobe_xmnxn#branch
++ v.xdut.xa.vprobe_xmpzp#branch v.xdut.xa.vprobe_xmnzp#branch v.xdut.xa.vprobe_xmpzn#branch v.xdut.xa.vprobe_xmnzn#branch
++ v.xdut.xb.vprobe_xmpxp#branch v.xdut.xb.vprobe_xmnxp#branch v.xdut.xb.vprobe_xmpxn#branch v.xdut.xb.vprobe_xmnxn#branch
++ v.xdut.xb.vprobe_xmpzp#branch v.xdut.xb.vprobe_xmnzp#branch v.xdut.xb.vprobe_xmpzn#branch v.xdut.xb.vprobe_xmnzn#branch
++ v.xdut.xc.vprobe_xmpxp#branch v.xdut.xc.vprobe_xmnxp#branch v.xdut.xc.vprobe_xmpxn#branch v.xdut.xc.vprobe_xmnxn#branch
++ v.xdut.xc.vprobe_xmpzp#branch v.xdut.xc.vprobe_xmnzp#branch v.xdut.xc.vprobe_xmpzn#branch v.xdut.xc.vprobe_xmnzn#branch
 
 * Start from power-down and wake the filter as the sequencer does. The
 * operating point is taken with EN low, and the active currents come from the
@@ -72,6 +68,49 @@ if abs(bp_offset - bp_early) > 0.2m or abs(lp_offset - lp_early) > 0.2m
   let settled = 0
 end
 
+* offset stores: switch current just before release, and the hold step
+let t_before = $&t_release - 5n
+let t_after = $&t_release + 100n
+foreach store b l
+  let vh_before = 9
+  let vh_after = 9
+  let sense = 9
+  meas tran vh_before find v(xdut.xpchg.xs{$store}.vh) at=$&t_before > /dev/null
+  meas tran vh_after find v(xdut.xpchg.xs{$store}.vh) at=$&t_after > /dev/null
+  let sense_v = v(xdut.xpchg.xs{$store}.sns) - v(vcm)
+  meas tran sense find sense_v at=$&t_before > /dev/null
+  if abs(vh_before) > 2 or abs(vh_after) > 2 or abs(sense) > 1
+    echo "error: store {$store} not measured"
+    quit 1
+  end
+  let step_mv = (vh_after - vh_before)*1e3
+  let residual_ua = sense/20k*1e6
+  echo "hold_step_{$store}_mv = $&step_mv"
+  echo "cal_residual_{$store}_ua = $&residual_ua"
+end
+
+* X follower offsets, each X terminal against its Y inputs
+* The FDCCII gives X+ = Y1 - Y2 + Y3 and X- = Y2 - Y1 + Y4.
+let vcm = v(vcm)
+let x_a_xp = v(xdut.notch) - (v(vin) - v(xdut.bp) + vcm)
+let x_a_xn = v(xdut.abp) - (v(xdut.bp) - v(vin) + v(vin))
+let x_b_xp = v(xdut.hp) - (v(xdut.notch) - v(xdut.lp) + vcm)
+let x_b_xn = v(xdut.hpn) - (v(xdut.lp) - v(xdut.notch) + vcm)
+let x_c_xp = v(xdut.bpc) - (vcm - vcm + v(xdut.bp))
+let x_c_xn = v(xdut.clp) - (vcm - vcm + v(xdut.lp))
+foreach cell a b c
+  foreach stage xp xn
+    let follower = 9
+    meas tran follower avg x_{$cell}_{$stage} from=9u to=10u > /dev/null
+    if abs(follower) > 1
+      echo "error: {$cell} {$stage} follower offset not measured"
+      quit 1
+    end
+    let follower_mv = follower*1e3
+    echo "x_offset_{$cell}_{$stage}_mv = $&follower_mv"
+  end
+end
+
 * output pair currents of X+, X-, Z+ and Z- in A, B and C
 * A stage's Iq is the mean of its PMOS and NMOS drain currents, so that the
 * small DC load current cancels. Its output current is the PMOS less the
@@ -81,8 +120,8 @@ let out = vector(12)
 let n = 0
 foreach cell a b c
   foreach stage xp xn zp zn
-    let isrc = abs(@m.xdut.x{$cell}.xmp{$stage}.msky130_fd_pr__pfet_01v8_lvt[id])
-    let isnk = abs(@m.xdut.x{$cell}.xmn{$stage}.msky130_fd_pr__nfet_01v8_lvt[id])
+    let isrc = abs(i(v.xdut.x{$cell}.vprobe_xmp{$stage}))
+    let isnk = abs(i(v.xdut.x{$cell}.vprobe_xmn{$stage}))
     let iout = isrc - isnk
     let src_late = -1
     let snk_late = -1

@@ -1,6 +1,7 @@
 RUDDER-QUAD band-pass output noise
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.include benches/store_hold.sp
 .param code=8
 
 VDD vdd 0 {vdd}
@@ -17,6 +18,18 @@ XLD vbp vlp ibp ihp vcm 0 out_loads
 
 .control
 set num_threads=1
+
+* calibrate the offset stores, then hold them
+alter vpr dc=$&vpre
+op
+let hold_b = v(xdut.xpchg.xsb.vh)
+let hold_l = v(xdut.xpchg.xsl.vh)
+alter vholdb dc=$&hold_b
+alter vholdl dc=$&hold_l
+alter rholdb=1
+alter rholdl=1
+alter vpr dc=0
+destroy all
 noise v(vbp) VIN dec 20 10k 10meg
 setplot noise2
 let bp_noise_uv = onoise_total*1e6

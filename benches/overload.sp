@@ -53,12 +53,26 @@ save v(vbp) v(vlp) v(vcm) v(xdut.bp) v(xdut.lp)
 
 * offset of cell C's Y3 input device, one run for each sign
 * A shift of 5 mV is about 3 sigma for this nfet_01v8_lvt of 10 um2. It is
-* added to the device's own delvto, so that a mismatch draw is kept.
-let delvto0 = 9
-let delvto0 = @m.xdut.xc.xm2a.msky130_fd_pr__nfet_01v8_lvt[delvto]
-if abs(delvto0) > 1
-  echo "error: delvto of XC.XM2A not read"
-  quit 1
+* added to each finger's own delvto, so that a mismatch draw is kept. The
+* finger list is replaced by scripts/overload.py with the devices it finds.
+set m2a_fingers = ( xm2a )
+let count = 0
+foreach finger $m2a_fingers
+  let count = count + 1
+end
+* Allocate one spare element, because ngspice refuses to index a vector of
+* length one.
+let delvto0 = vector(count + 1)
+let j = 0
+foreach finger $m2a_fingers
+  let base = 9
+  let base = @m.xdut.xc.{$finger}.msky130_fd_pr__nfet_01v8_lvt[delvto]
+  if abs(base) > 1
+    echo "error: delvto of XC.XM2A finger {$finger} not read"
+    quit 1
+  end
+  let delvto0[j] = base
+  let j = j + 1
 end
 let recover = vector(2)
 let bp_level = vector(2)
@@ -68,13 +82,17 @@ let k = 0
 while k < 2
   let sign = 1 - 2*k
   let shift_mv = sign*$&shift*1e3
-  let delvto = delvto0 + sign*$&shift
-  alter @m.xdut.xc.xm2a.msky130_fd_pr__nfet_01v8_lvt[delvto] = delvto
-  let delvto_set = 9
-  let delvto_set = @m.xdut.xc.xm2a.msky130_fd_pr__nfet_01v8_lvt[delvto]
-  if abs(delvto_set - delvto) > 1u
-    echo "error: delvto of XC.XM2A not set to $&delvto V"
-    quit 1
+  let j = 0
+  foreach finger $m2a_fingers
+    let delvto = delvto0[j] + sign*$&shift
+    alter @m.xdut.xc.{$finger}.msky130_fd_pr__nfet_01v8_lvt[delvto] = delvto
+    let delvto_set = 9
+    let delvto_set = @m.xdut.xc.{$finger}.msky130_fd_pr__nfet_01v8_lvt[delvto]
+    if abs(delvto_set - delvto) > 1u
+      echo "error: delvto of XC.XM2A finger {$finger} not set to $&delvto V"
+      quit 1
+    end
+    let j = j + 1
   end
   tran 2n $&tstop 0 10n
 

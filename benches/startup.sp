@@ -26,15 +26,9 @@ XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
 set num_threads=1
 save v(en) v(xdut.pdb)
 + @m.xdut.xbias.xnd.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xic01.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xa.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xa.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xa.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xb.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xb.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnxp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xc.xmpxn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xc.xmnxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xa.xmnr.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xa.xsr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xb.xmnr.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xb.xsr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xc.xmnr.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xc.xsr.msky130_fd_pr__pfet_01v8[id]
++ v.xdut.xa.vprobe_xmpxp#branch v.xdut.xa.vprobe_xmnxp#branch v.xdut.xa.vprobe_xmpxn#branch v.xdut.xa.vprobe_xmnxn#branch v.xdut.xa.vprobe_xmnr#branch v.xdut.xa.vprobe_xsr#branch
++ v.xdut.xb.vprobe_xmpxp#branch v.xdut.xb.vprobe_xmnxp#branch v.xdut.xb.vprobe_xmpxn#branch v.xdut.xb.vprobe_xmnxn#branch v.xdut.xb.vprobe_xmnr#branch v.xdut.xb.vprobe_xsr#branch
++ v.xdut.xc.vprobe_xmpxp#branch v.xdut.xc.vprobe_xmnxp#branch v.xdut.xc.vprobe_xmpxn#branch v.xdut.xc.vprobe_xmnxn#branch v.xdut.xc.vprobe_xmnr#branch v.xdut.xc.vprobe_xsr#branch
 
 * The operating point is taken with EN low, so the run starts from the
 * all-off state of power-down.
@@ -55,15 +49,17 @@ if t_pdb < t_en or t_pdb > t_en + 100n
 end
 
 * collect the bias reference, six X stages and three replicas
+* The bias block is simulated from its schematic, so its devices are read by
+* name. The FDCCII currents come from the drain probes of scripts/startup.py.
 let i_bias_ref = abs(@m.xdut.xbias.xnd.msky130_fd_pr__nfet_01v8[id])
 let i_bias_rep = abs(@m.xdut.xbias.xic01.msky130_fd_pr__nfet_01v8[id])
 foreach cell a b c
   foreach stage xp xn
-    let i_{$cell}_mp{$stage} = abs(@m.xdut.x{$cell}.xmp{$stage}.msky130_fd_pr__pfet_01v8_lvt[id])
-    let i_{$cell}_mn{$stage} = abs(@m.xdut.x{$cell}.xmn{$stage}.msky130_fd_pr__nfet_01v8_lvt[id])
+    let i_{$cell}_mp{$stage} = abs(i(v.xdut.x{$cell}.vprobe_xmp{$stage}))
+    let i_{$cell}_mn{$stage} = abs(i(v.xdut.x{$cell}.vprobe_xmn{$stage}))
   end
-  let i_{$cell}_mnr = abs(@m.xdut.x{$cell}.xmnr.msky130_fd_pr__nfet_01v8_lvt[id])
-  let i_{$cell}_sr = abs(@m.xdut.x{$cell}.xsr.msky130_fd_pr__pfet_01v8[id])
+  let i_{$cell}_mnr = abs(i(v.xdut.x{$cell}.vprobe_xmnr))
+  let i_{$cell}_sr = abs(i(v.xdut.x{$cell}.vprobe_xsr))
 end
 
 * find the last exit of each current from its 2% band

@@ -2,14 +2,17 @@ RUDDER-QUAD supply current, power-down then active
 .include design/rudder_quad.sp
 .include benches/fixture.sp
 .param code=8
+.param ton=5u
+.param period=31.25n
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
 XCM vcm 0 vcm_source
 VIN vin 0 {vdd/2}
-VEN en 0 pulse(0 {vdd} 5u 200p 200p 1 2)
-VBO boost 0 0
-VPR pre 0 0
+* enable at 5 us, boost and precharge as the sequencer drives them
+VEN en 0 pwl(0 0 {ton} 0 {ton+200p} {vdd})
+VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+18*period} {vdd} {ton+18*period+200p} 0)
+VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+60*period} {vdd} {ton+60*period+200p} 0)
 XT t0 t1 t2 t3 0 trim_pins code={code}
 XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
 XLD vbp vlp ibp ihp vcm 0 out_loads

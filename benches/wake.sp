@@ -20,7 +20,7 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 
 .control
 set num_threads=1
-save enable ready vbp vlp
+save enable ready vbp vlp i(vdd)
 tran 1n 13u 0 2n
 
 * final values over the last microsecond
@@ -49,16 +49,32 @@ if t_bp < t_enable or t_lp < t_enable or t_ready < t_enable
   echo "error: no settling or ready edge found"
   quit 1
 end
+
+* supply current from enable to ready
+let ivdd = -i(vdd)
+let i_peak = -1
+let i_mean = -1
+meas tran i_peak max ivdd from=$&t_enable to=$&t_ready
+meas tran i_mean avg ivdd from=$&t_enable to=$&t_ready
+if i_peak < 0 or i_mean < 0
+  echo "error: no supply current between enable and ready"
+  quit 1
+end
+
 let t_settle = max(t_bp, t_lp)
 let t_wake_us = (t_settle - t_enable)*1e6
 let ready_cycles = (t_ready - t_enable)/period
 let ready_margin_ns = (t_ready - t_settle)*1e9
 let bp_offset_mv = (bp_final - $&half)*1e3
 let lp_offset_mv = (lp_final - $&half)*1e3
+let i_wake_peak_ua = i_peak*1e6
+let i_wake_mean_ua = i_mean*1e6
 echo "t_wake_us = $&t_wake_us"
 echo "ready_cycles = $&ready_cycles"
 echo "ready_margin_ns = $&ready_margin_ns"
 echo "bp_offset_mv = $&bp_offset_mv"
 echo "lp_offset_mv = $&lp_offset_mv"
+echo "i_wake_peak_ua = $&i_wake_peak_ua"
+echo "i_wake_mean_ua = $&i_wake_mean_ua"
 .endc
 .end

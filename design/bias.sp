@@ -17,12 +17,95 @@ XSW IBIAS PDB NB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 XND NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
 
 * wake-up boost
-* Extra current into NB while BST is high charges the gates of every mirror
-* within the boost slot. NB overshoots and relaxes through XND once it stops.
+* While BST is high a resistor from VDD charges NB, and a bank of seven NMOS
+* units joins XND, so NB settles a little under its final value at every
+* corner. Copies of the PB, NC and PC branches, seven units each at the
+* density of NB, charge those lines at the same time. No mirror then carries
+* more than its final current. BST low cuts the bank and the copies off, and
+* each line moves its last few tens of millivolts on its own.
 XBIP BSTB BST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 XBIN BSTB BST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
-XBO NB BSTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost source, about 20 uA at ss and 100 uA at ff
+XBK KICK BSTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick switch, L = 1 um for the power-down leakage at ff
+XRK KICK NB VSS sky130_fd_pr__res_high_po w=1 l=70 $ about 22 kOhm, NB peaks 7 mV under its final value at ff (18 kOhm reaches it)
 CW_BSTB BSTB VSS 2f $ wire estimate
+CW_KICK KICK VSS 2f $ wire estimate
+
+* copy gates, on NB and PB during BST and held off otherwise
+XSGN NB BST NBG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDGN NBG BSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP PB BST PBG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUGP PBG BST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 0.5 um for the power-down leakage at ff
+CW_NBG NBG VSS 3f $ wire estimate
+CW_PBG PBG VSS 3f $ wire estimate
+
+* NB bank
+XSBN NB BST NBD VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the drain, so its drop leaves the bank current alone
+XBN1 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN2 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN3 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN4 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN5 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN6 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBN7 NBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+CW_NBD NBD VSS 2f $ wire estimate
+
+* PB copy
+XBNP1 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP2 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP3 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP4 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP5 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP6 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNP7 PB NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XSBP PB BST PBD VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XSBN
+XBPD1 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD2 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD3 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD4 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD5 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD6 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPD7 PBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+CW_PBD PBD VSS 2f $ wire estimate
+
+* NC copy
+XBPN1 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN2 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN3 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN4 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN5 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN6 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPN7 NC PBG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBRN NC NCR VSS sky130_fd_pr__res_high_po w=7 l=100 $ XRN over seven
+XSBC NCR BST NCLB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ at the low end, where it still has 0.9 V of drive at ss; wide for 2% of XBRN
+XBNN1 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN2 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN3 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN4 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN5 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN6 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNN7 NCLB NCLB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+CW_NCR NCR VSS 2f $ wire estimate
+CW_NCLB NCLB VSS 2f $ wire estimate
+
+* PC copy
+XBNC1 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC2 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC3 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC4 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC5 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC6 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XBNC7 PC NBG VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
+XSBQ PC BST PCR VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XSBC
+XBRP PCHB PCR VSS sky130_fd_pr__res_high_po w=7 l=90 $ XRP over seven
+XBPP1 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP2 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP3 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP4 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP5 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP6 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+XBPP7 PCHB PCHB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit
+CW_PCR PCR VSS 2f $ wire estimate
+CW_PCHB PCHB VSS 2f $ wire estimate
 
 * PMOS unit gate
 XNP PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit

@@ -47,9 +47,6 @@ XTQPX SQPX NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=
 XQDP1 QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror diode, PMOS unit size; lvt puts QP near node A+, so XQPY's tail sees the Vds of M1A's
 XQDP2 QP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror diode
 XUQP QP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off in power-down
-CW_QP QP VSS 5f $ wire estimate
-CW_SQPY SQPY VSS 2f $ wire estimate
-CW_SQPX SQPX VSS 2f $ wire estimate
 
 * node A- tail error cancellation
 * Each tail's current moves with its drain voltage. Two matched followers on
@@ -62,9 +59,6 @@ XTQNX SQNX NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=
 XQDN1 QN QN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror diode, PMOS unit size; lvt puts QN near node A-, so XQNY's tail sees the Vds of M1B's
 XQDN2 QN QN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror diode
 XUQN QN PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off in power-down
-CW_QN QN VSS 5f $ wire estimate
-CW_SQNY SQNY VSS 2f $ wire estimate
-CW_SQNX SQNX VSS 2f $ wire estimate
 
 * XP output stage and its ZP copy
 XMPXP SPXP GAP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 um2 for Iq matching
@@ -104,17 +98,6 @@ XCCP XP CCP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cc, 60 degrees at ff into t
 XUAP GAP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate A pull-up
 XDBP GBP PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate B pull-down
 
-* XP wire estimates
-CW_GAP GAP VSS 5f $ wire estimate
-CW_GBP GBP VSS 5f $ wire estimate
-CW_LSP LSP VSS 2f $ wire estimate
-CW_CCP CCP VSS 3f $ wire estimate
-CW_SPXP SPXP VSS 2f $ wire estimate
-CW_SNXP SNXP VSS 2f $ wire estimate
-CW_SPZP SPZP VSS 2f $ wire estimate
-CW_SNZP SNZP VSS 2f $ wire estimate
-CW_XP XP VSS 5f $ wire estimate
-CW_ZP ZP VSS 5f $ wire estimate
 * XN output stage and its ZN copy
 XMPXN SPXN GAN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 um2 for Iq matching
 XCPXN1 XN PC SPXN VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS cascode unit, three for 30 uA
@@ -153,17 +136,6 @@ XCCN XN CCN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cc, 60 degrees at ff into t
 XUAN GAN PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate A pull-up
 XDBN GBN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate B pull-down
 
-* XN wire estimates
-CW_GAN GAN VSS 5f $ wire estimate
-CW_GBN GBN VSS 5f $ wire estimate
-CW_LSN LSN VSS 2f $ wire estimate
-CW_CCN CCN VSS 3f $ wire estimate
-CW_SPXN SPXN VSS 2f $ wire estimate
-CW_SNXN SNXN VSS 2f $ wire estimate
-CW_SPZN SPZN VSS 2f $ wire estimate
-CW_SNZN SNZN VSS 2f $ wire estimate
-CW_XN XN VSS 5f $ wire estimate
-CW_ZN ZN VSS 5f $ wire estimate
 
 XDN DN DN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the drain at the level of node A-
 
@@ -189,7 +161,6 @@ XCNR3 N NC SNR VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.
 XMNR SNR BR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as MNX
 XCMR N CMR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller compensation of the replica loop; 32 um with no zero settled too slowly at ss
 XRZR CMR BR VSS sky130_fd_pr__res_high_po w=1 l=24 $ nulling resistor, 8 kOhm against 1/gm of MNR near 2.5 kOhm: zero near the ff crossing, 67 degrees
-CW_CMR CMR VSS 3f $ wire estimate
 
 * anti-latch: the replica loop has a second DC state with N near VSS, Ils too
 * large for the sink, IREP near VDD and the replica off. Only there is IREP
@@ -220,10 +191,6 @@ XKHP KEN KENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42
 XKHN KEN KENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, XKS overrides it
 XSTK N KEN SKK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick on N, over the 30 uA of XMPC at ss
 XSTE SKK NC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick waits for the cascode bias, the last line to settle
-CW_STGB STGB VSS 2f $ wire estimate
-CW_KEN KEN VSS 2f $ wire estimate
-CW_KENB KENB VSS 2f $ wire estimate
-CW_SKK SKK VSS 1f $ wire estimate
 
 * replica power-down
 XUN N PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ils sources off
@@ -231,20 +198,4 @@ XUR IREP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XDBR BR PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate pull-down
 XDM M PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ils sinks off
 
-* wire estimates
-CW_N N VSS 5f $ wire estimate
-CW_M M VSS 5f $ wire estimate
-CW_IREP IREP VSS 5f $ wire estimate
-CW_BR BR VSS 3f $ wire estimate
-CW_SPR SPR VSS 2f $ wire estimate
-CW_SPC SPC VSS 2f $ wire estimate
-CW_SNR SNR VSS 2f $ wire estimate
-CW_S1 S1A VSS 2f $ wire estimate
-CW_S2 S1B VSS 2f $ wire estimate
-CW_S3 S2A VSS 2f $ wire estimate
-CW_S4 S2X VSS 2f $ wire estimate
-CW_S5 S3B VSS 2f $ wire estimate
-CW_S6 S3X VSS 2f $ wire estimate
-CW_DP DP VSS 2f $ wire estimate
-CW_DN DN VSS 2f $ wire estimate
 .ends fdccii

@@ -55,7 +55,7 @@ XC2P LP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XCN HPN BP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ set from the ac bench at tt: 13 um gave 0.91 dB response error with Cc of 8.5 um
 
 * precharge of BP and LP to VCM
-XPCHG BP LP VCM PR PRB VDD VSS pchg
+XPCHG BP LP VCM PR PRB BST NB NC PB PC VDD VSS pchg
 
 * estimated wire loads
 CW1 VIN VSS 10f

@@ -22,13 +22,13 @@ FLOW_HOME ?= $(firstword $(wildcard /opt/orfs/flow))
 PDK_ROOT  ?= $(firstword $(wildcard /opt/pdk))
 
 SEQ_BOOST_END ?= 18
-SEQ_RELEASE   ?= 26
+SEQ_RELEASE   ?= 60
 SEQ_READY     ?= 94
 
 # Cycles of the glitch, drop and reset cases, which must fit the table
-SEQ_GLITCH_AT ?= 50
+SEQ_GLITCH_AT ?= 70
 SEQ_DROP_AT   ?= 22
-SEQ_RESET_AT  ?= 60
+SEQ_RESET_AT  ?= 75
 
 SEQ_RTL    = $(RTL_DIR)/rudder_seq.sv
 SEQ_COSIM  = $(RTL_BUILD)/rudder_seq_cosim.vvp

@@ -4,7 +4,7 @@
 
 module rudder_seq #(
     parameter int BOOST_END = 18,
-    parameter int RELEASE   = 26,
+    parameter int RELEASE   = 60,
     parameter int READY     = 94
 ) (
     input  logic clk,

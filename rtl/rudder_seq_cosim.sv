@@ -6,7 +6,7 @@
 // bit, so the deck lists [enable rst_n clk] and [ready pre boost en_a].
 module rudder_seq_cosim #(
     parameter int BOOST_END = 18,
-    parameter int RELEASE   = 26,
+    parameter int RELEASE   = 60,
     parameter int READY     = 94
 ) (
     input  logic [2:0] din,

@@ -4,11 +4,11 @@
 
 module tb_rudder_seq #(
     parameter int BOOST_END = 18,
-    parameter int RELEASE   = 26,
+    parameter int RELEASE   = 60,
     parameter int READY     = 94,
-    parameter int GLITCH_AT = 50,
+    parameter int GLITCH_AT = 70,
     parameter int DROP_AT   = 22,
-    parameter int RESET_AT  = 60,
+    parameter int RESET_AT  = 75,
     parameter int SATURATE  = 300
 );
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import probe  # noqa: E402
 import spice  # noqa: E402
 
 # loops broken inside fdccii: (tag, devices whose gate is moved, gate net)
@@ -231,37 +232,28 @@ def figures(workdir):
 # Netlist with the loop breaks
 
 def insert_breaks(netlist):
-    """Move the broken gates onto their own nets inside subckt fdccii."""
-    out = []
-    inside = False
-    seen_cell = False
-    moved = set()
-    for line in netlist.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == "fdccii":
-            inside = True
-            seen_cell = True
-        elif head == ".ends" and inside:
-            for tag, _devices, net in BREAKS:
-                out.append("VBRK%s %s_BRK %s DC 0 AC 0" % (tag.upper(), net, net))
-                out.append("IBRK%s 0 %s_BRK DC 0 AC 0" % (tag.upper(), net))
-            inside = False
-        elif inside and len(words) > 2:
-            for _tag, devices, net in BREAKS:
-                if words[0].upper() in devices and words[2].upper() == net:
-                    if words[0].upper() in moved:
-                        raise StabError("device %s appears twice" % words[0])
-                    words[2] = net + "_BRK"
-                    line = " ".join(words)
-                    moved.add(words[0].upper())
-        out.append(line)
-    if not seen_cell:
-        raise StabError("no subckt fdccii in the netlist")
-    wanted = {device for _tag, devices, _net in BREAKS for device in devices}
-    if moved != wanted:
-        raise StabError("break points not found: " + " ".join(sorted(wanted - moved)))
-    return "\n".join(out) + "\n"
+    """Move the broken gates onto their own nets inside subckt fdccii.
+
+    Each device is found by its schematic model and nets, so that the fingers
+    of an extracted cell are moved together.
+    """
+    changes = []
+    sources = []
+    try:
+        for tag, devices, net in BREAKS:
+            for name in devices:
+                wanted = probe.schematic_device(name)
+                if wanted.gate != net.lower():
+                    raise StabError("%s has its gate on %s, not %s" % (name, wanted.gate, net))
+                changes.append((wanted, "gate", net + "_BRK"))
+            sources.append("VBRK%s %s_BRK %s DC 0 AC 0" % (tag.upper(), net, net))
+            sources.append("IBRK%s 0 %s_BRK DC 0 AC 0" % (tag.upper(), net))
+        text, found = probe.rewire(netlist, "fdccii", changes)
+        for (wanted, _terminal, net), fingers in zip(changes, found):
+            log("break %s on %s: %s" % (net, wanted.name, " ".join(fingers)))
+        return probe.add_lines(text, "fdccii", sources)
+    except probe.ProbeError as error:
+        raise StabError("break point: %s" % error)
 
 
 BENCH = """\

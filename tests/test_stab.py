@@ -274,7 +274,7 @@ XQPX QP XP SQPX VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
 XM3X DN XN S3X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
 XQNX QN XN SQNX VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
 XCPXP1 XP PC SPXP VDD sky130_fd_pr__pfet_01v8 W=20 L=1
-XSR AR N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
+XSR IREP N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
 XSM M N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
 XSXP GAP N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
 .ends fdccii
@@ -285,7 +285,7 @@ def test_breaks_move_only_the_named_gates():
     lines = stab.insert_breaks(CELL).splitlines()
     assert "XM2X DP XP_BRK S2X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5" in lines
     assert "XM3X DN XN_BRK S3X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5" in lines
-    assert any(line.startswith("XSR AR N_BRK ") for line in lines)
+    assert any(line.startswith("XSR IREP N_BRK ") for line in lines)
     assert any(line.startswith("XSM M N_BRK ") for line in lines)
     assert any(line.startswith("XQPX QP XP_BRK ") for line in lines)
     assert any(line.startswith("XQNX QN XN_BRK ") for line in lines)

@@ -1,0 +1,5 @@
+* fdccii, extracted, with a width that is no number
+.subckt fdccii Y1 XP VDD VSS
+X0 spxp gap VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.8 pd=6.6 as=3.6 ps=13.2 w=6x l=0.5
+X1 spxp gap VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.8 pd=6.6 as=3.6 ps=13.2 w=18 l=0.5
+.ends

@@ -1,0 +1,4 @@
+* another cell only
+.subckt bias NB VDD VSS
+X0 spxp gap VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.8 pd=6.6 as=3.6 ps=13.2 w=24 l=0.5
+.ends
