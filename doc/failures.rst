@@ -236,3 +236,110 @@ capacitance. The ac bench gave 0.63 dB of response error and a band-pass peak
 of -0.28 dB at tt_027C_1v80, -0.31 dB at ss_n40C_1v62 and -0.29 dB at
 ff_085C_1v98 (signoff sim, schematic). XCN of 10 um gave 0.56 dB with a peak
 of -0.37 dB at tt_027C_1v80, and 12, 14 and 15 um gave 0.76, 1.08 and 1.26 dB.
+
+Band-pass peak falling with the trim code
+-----------------------------------------
+
+The ac bench judged the peak at code 8 only, but the trim search ends at code
+15 at ff_085C_1v98, where the peak was -0.69 dB against the limit of -0.6 dB.
+At tt_027C_1v80 it fell from +0.05 dB at code 0 to -0.66 dB at code 15. Every
+off tap switch between the X node and the selected tap hangs its overlap and
+junction capacitance on the resistor, and their number grows with the code.
+The switches were NMOS 180/0.35 and PMOS 40/0.35 at each tap.
+
+Fix: NMOS 15/0.35 and PMOS 4/0.35 switches, and a fixed part of 23.5 units to
+keep f0 at code 8. The peak spans +0.05 dB to -0.36 dB over the codes at
+tt_027C_1v80 (schematic). An ideal resistor in place of the whole string still
+leaves 0.36 dB of spread, so the rest comes from outside the string and was
+not traced.
+
+Boost drawing up to 9.8 mA
+--------------------------
+
+During the boost slot the supply averaged 4.35 mA (peak 6.26 mA) at
+tt_027C_1v80 and 7.66 mA (peak 9.76 mA) at ff_085C_1v98. The boost source
+pushed 20 uA to 100 uA into NB, and every mirror followed NB.
+
+Fix: during BST a 22 kOhm resistor charges NB, a bank of seven NMOS units joins
+the reference diode so that NB settles just under its final value, and
+seven-unit copies of the PB, NC and PC branches charge those lines at the same
+time. The mean supply from enable to ready is 971 uA at tt_027C_1v80 and the
+peak 2.0 mA (2.7 mA at ff_085C_1v98), which is the FDCCII's own start-up. Two
+intermediate cuts failed: a transmission gate at about 1.0 V had no drive at
+ss_n40C_1v62 (NC overshot to 1.17 V against 1.02 V), and PMOS copies on PB
+feeding NB made the lines crawl (2.59 us wake-up at ss_n40C_1v62).
+
+Offset store: sense amplifier starved
+-------------------------------------
+
+The first offset store drove its correction the wrong way. Its PMOS mirror
+(pfet_01v8 4/8) needed about 1.3 V of gate drive at 4 uA, which put the
+diode's drain under the source of the input pair, so the pair was cut off and
+the output fell to its low rail whatever the node current.
+
+Fix: an lvt mirror that keeps its drain above the tail at ss_n40C_1v62, and a
+tail of 1 uA.
+
+Offset store: preset overridden, then stored during the bias transient
+----------------------------------------------------------------------
+
+The preset of VH during the boost slot lost against the sense amplifier's
+output, and after the boost the loop followed the bias lines as they relaxed,
+so the stored correction missed the settled Z error. The nodes were off by
+-248 mV and +594 mV with no mismatch at all.
+
+Fix: the sense amplifier is off during BST (a second tail switch on the local
+BST complement), the sense resistor is shorted during BST so the nodes reach
+VCM quickly, and the release moves from cycle 26 to cycle 60, so the loop has
+1.3 us after the boost. With the release at cycle 48 the store at
+ss_n40C_1v62 was still 0.87 uA off at release and VBP sat 44 mV from VCM;
+at cycle 60 it is 0.15 uA and 16 mV.
+
+Offset store: ringing and finite gain
+-------------------------------------
+
+With 0.8 pF of store capacitance and no zero the loop rang with a period of
+about 0.8 us, and with a short-channel sense pair the finite gain left about
+2.5 % of the correction uncancelled (0.13 uA at 5 uA). A 1.6 pF store with
+60 kOhm in series was overdamped and too slow.
+
+Fix: pair 10/4 and mirror 4/8 for gain, a 15 kOhm sink degeneration (about
+45 uS), and 0.8 pF in series with 60 kOhm. A 2 uA step of the error current on
+each node now settles in about 0.8 us with a small overshoot (tt_027C_1v80,
+schematic, second precharge pulse of a scratch deck).
+
+Offset store: peak lost to the correction sink
+----------------------------------------------
+
+With a plain degenerated NMOS as the correction sink, the ac bench gave a
+band-pass peak of -0.42 dB against -0.28 dB before and a low-pass DC gain of
+-0.08 dB at tt_027C_1v80. The sink's output resistance of a few MOhm made
+both integrators lossy.
+
+Fix: an NMOS cascode unit on NC over the sink. The peak is back at -0.28 dB
+and the DC gain at -0.005 dB.
+
+Offset store: droop at ff_085C_1v98
+-----------------------------------
+
+At ff_085C_1v98 the held gate VH fell by 0.28 mV/us and the iq bench stopped
+on outputs still moving. The preset switch (nfet 1/0.15) leaked 0.2 nA,
+because the preset line floated to -0.14 V once BST fell, which gave the
+switch 0.14 V of gate drive.
+
+Fix: the preset line is held at VSS outside the boost slot, and the preset
+switch is 0.42/1. The iq bench sees no drift over its last 2 us at
+ff_085C_1v98.
+
+Offset store with no DC solution
+--------------------------------
+
+With PR low, VH hangs on a capacitor behind open switches, so the operating
+point of the ac and noise benches set it by leakage (0.77 V at tt_027C_1v80,
+2.2 uA of correction on each node). The ac bench then gave a peak of -0.47 dB
+and LP 180 mV off VCM.
+
+Fix, in the benches: the ac and noise decks take the operating point once with
+PRE high (the store loops closed), copy each VH into a source of
+benches/store_hold.sp and close it, then run with PRE low. The supply bench now
+wakes the filter with the boost and precharge slots as the sequencer does.
