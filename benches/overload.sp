@@ -40,10 +40,10 @@ VB1 vin2 vin1 sin(0 {vdd/2} 1meg {tburst})
 VB2 vins vin2 sin(0 {-vdd/2} 1meg {tend})
 RIN vins vin 1k
 
-* pins as the sequencer drives them: boost for 16 cycles, precharge for 24
+* pins as the sequencer drives them: boost for 18 cycles, precharge for 60
 VEN en 0 pwl(0 0 {ton} 0 {ton+200p} {vdd})
-VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+16*period} {vdd} {ton+16*period+200p} 0)
-VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+24*period} {vdd} {ton+24*period+200p} 0)
+VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+18*period} {vdd} {ton+18*period+200p} 0)
+VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+60*period} {vdd} {ton+60*period+200p} 0)
 
 XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
 

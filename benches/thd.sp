@@ -2,15 +2,19 @@ RUDDER-QUAD low-pass distortion
 .include design/rudder_quad.sp
 .include benches/fixture.sp
 .param code=8
+.param ton=1u
+.param period=31.25n
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
 XCM vcm 0 vcm_source
-VIN vins 0 dc {vdd/2} sin({vdd/2} 0.1 100k)
+* tone from 4 us, after ready, so that the offset stores see a quiet input
+VIN vins 0 dc {vdd/2} sin({vdd/2} 0.1 100k 4u)
 RIN vins vin 1k
-VEN en 0 {vdd}
-VBO boost 0 0
-VPR pre 0 0
+* wake-up as the sequencer drives it: boost for 18 cycles, precharge for 60
+VEN en 0 pwl(0 0 {ton} 0 {ton+200p} {vdd})
+VBO boost 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+18*period} {vdd} {ton+18*period+200p} 0)
+VPR pre 0 pwl(0 0 {ton} 0 {ton+200p} {vdd} {ton+60*period} {vdd} {ton+60*period+200p} 0)
 XT t0 t1 t2 t3 0 trim_pins code={code}
 XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
 XLD vbp vlp ibp ihp vcm 0 out_loads

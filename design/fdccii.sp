@@ -90,9 +90,16 @@ XCLSP GAP GBP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ties gate B to gate A at hi
 XLBP GAP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror output, node A load, lvt as its diode
 XLCP GAP QP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror output, node A load, lvt as its diode
 XLDP GAP PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit, feeds the buffer
-XBGP GAP NC CCP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common-gate buffer, lvt so that its tail keeps 0.3 V
+XBGP GAP NCF CCP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common-gate buffer, lvt so that its tail keeps 0.3 V, gate on the filtered NCF
 XBTP CCP NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
-XCCP XP CCP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cc, 60 degrees at ff into the isolated 1 pF pins; 7 um without the isolation gave 24
+XCCP XP CCP sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75 $ Cc, 60 degrees at ff into the isolated 1 pF pins on the extraction; 7 um without the isolation gave 24
+
+* quiet gate bias of both common-gate buffers
+* The output cascodes couple the X swing into the shared NC line. A buffer
+* gate that follows NC at 150 MHz lifts the X loop gain back above one at
+* ss with low passives, so both gates sit behind a low-pass from NC.
+XRNCF NC NCF VSS sky130_fd_pr__res_high_po w=1 l=90 $ about 30 kOhm, carries no DC current
+XCNCF VSS NCF VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit as gate capacitor, about 0.35 pF, so the corner is near 15 MHz
 
 * XP power-down
 XUAP GAP PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate A pull-up
@@ -128,9 +135,9 @@ XCLSN GAN GBN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ties gate B to gate A at hi
 XLBN GAN QN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror output, node A load, lvt as its diode
 XLCN GAN QN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ mirror output, node A load, lvt as its diode
 XLDN GAN PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ PMOS unit, feeds the buffer
-XBGN GAN NC CCN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common-gate buffer, lvt so that its tail keeps 0.3 V
+XBGN GAN NCF CCN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ common-gate buffer, lvt so that its tail keeps 0.3 V, gate on the filtered NCF
 XBTN CCN NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit
-XCCN XN CCN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ Cc, 60 degrees at ff into the isolated 1 pF pins; 7 um without the isolation gave 24
+XCCN XN CCN sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75 $ Cc, 60 degrees at ff into the isolated 1 pF pins on the extraction; 7 um without the isolation gave 24
 
 * XN power-down
 XUAN GAN PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate A pull-up
@@ -160,7 +167,7 @@ XCNR2 N NC SNR VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.
 XCNR3 N NC SNR VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS cascode unit
 XMNR SNR BR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as MNX
 XCMR N CMR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller compensation of the replica loop; 32 um with no zero settled too slowly at ss
-XRZR CMR BR VSS sky130_fd_pr__res_high_po w=1 l=24 $ nulling resistor, 8 kOhm against 1/gm of MNR near 2.5 kOhm: zero near the ff crossing, 67 degrees
+XRZR CMR BR VSS sky130_fd_pr__res_high_po w=1 l=30 $ nulling resistor, 10 kOhm against 1/gm of MNR near 2.5 kOhm; 8 kOhm left 57 degrees at ff on the extraction
 
 * anti-latch: the replica loop has a second DC state with N near VSS, Ils too
 * large for the sink, IREP near VDD and the replica off. Only there is IREP

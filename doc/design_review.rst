@@ -10,6 +10,12 @@ pins VBP and VLP) and to the FDCCII (degenerated sinks, lvt tail-error mirror,
 nulling resistor and anti-latch device of the replica loop) have not yet had
 a review of their own.
 
+A review of the first built filter ran the project's benches over the
+fixed-seed mismatch run and found B1 to B5. The offset store that fixes B1
+adds a block to the signal path, so its plan had a review of its own by a
+reader who had only the specification and the plan; its findings are P1 to
+P10.
+
 Each row names the run or test that covers the finding today. A row of the
 sign-off configuration is named by its row name (``signoff/rudder_quad.toml``
 and the locked limits it includes). Figures are from the schematic.
@@ -106,16 +112,8 @@ and the locked limits it includes). Figures are from the schematic.
      - Mismatch of the Z copies leaves offset currents that the loop cancels
        through R1 and R2, so BP and LP carry DC offsets that no matched bench
        sees.
-     - Not fixed yet. The offset current of each Z+ copy comes from the
-       mismatch of the X output devices (lvt, moderate inversion) and is
-       cancelled through R1 and R2. Larger or source-degenerated output
-       devices, or a correction stored during precharge, are the ways
-       considered; degeneration would take 75 mV to 150 mV from the output
-       devices' drain-source margin, which is 84 mV at ff_085C_1v98.
-     - Rows bp_offset and lp_offset of the project's own configuration (iq
-       bench, 30 fixed-seed samples). Both are missed and stand in
-       ``signoff/pending`` with their spread. Tone, THD and wake-up under
-       mismatch are not run yet (pending key ``mismatch_benches``).
+     - Fixed by the offset store of B1.
+     - See B1.
    * - D2
      - serious
      - With cell C wired as a balance of pair BP/LP against pair X+/LP, an
@@ -126,3 +124,126 @@ and the locked limits it includes). Figures are from the schematic.
      - The overload bench (row overload_recovery of the project's own
        configuration), run with a threshold shift of each sign on cell C's
        input pair.
+   * - B1
+     - serious
+     - Over the 30 samples at tt_027C_1v80 the Z-copy offset put VLP -286 mV
+       to +277 mV from VCM, LP THD missed -46 dBc in 4 samples, and the
+       wake-up grew from 0.99 us to 2.43 us.
+     - A correction stored during precharge (``pchg_store`` in
+       ``design/pchg.sp``). Output devices matching six times better would
+       need about 36 times the area, which the X loops' margin and the
+       headroom at ss_n40C_1v62 cannot give, so the store was chosen. While
+       PR is high each node's switch current is sensed across 20 kOhm and a
+       cascoded correction sink, set by a held gate, cancels it. The release
+       moves from cycle 26 to cycle 60.
+     - Rows bp_offset and lp_offset (30 samples), bp_offset_corners and
+       lp_offset_corners, lp_thd_mismatch (30 samples); the iq bench prints
+       the switch current at release and the hold step of each store.
+   * - B2
+     - serious
+     - The band-pass peak was judged at code 8, but the search picks code 15
+       at ff_085C_1v98, where it was -0.70 dB.
+     - Smaller tap switches in ``design/rtrim.sp``; the ac bench prints the
+       peak at every code.
+     - Row bp_peak_gain (16 codes at every corner) and bp_peak_gain_mismatch
+       (``make mismatch``).
+   * - B3
+     - moderate
+     - With no mismatch the LP offset was 28.6 mV at ss_n40C_1v62 and
+       27.9 mV at ff_085C_1v98.
+     - Removed by the offset store. Each X follower's DC offset is a figure
+       of the iq bench (``x_offset_*_mv``); they sit at +1.7 mV (tt),
+       +7.2 mV (ss) on the schematic, the same in all six followers.
+     - Rows bp_offset_corners and lp_offset_corners.
+   * - B4
+     - serious
+     - The boost averaged 4.35 mA (tt) and 7.66 mA (ff) because every mirror
+       followed NB.
+     - The boost charges NB, PB, NC and PC through copies of their own
+       branches and a resistor kick, so no mirror carries more than its
+       final current.
+     - Row i_wake_mean at tt_027C_1v80; the wake bench prints the peak and
+       mean supply from enable to ready.
+   * - B5
+     - minor
+     - The sequencer drive sat in ``benches/fixture.sp``, so no deck ran
+       before ``make``.
+     - ``benches/seq_fixture.sp``, included only by the decks that run the
+       sequencer.
+     - The ac deck runs on a fresh clone before ``make``.
+   * - P1
+     - serious
+     - The held gate droops over the receive window.
+     - The preset line is held at VSS outside the boost slot and the preset
+       switch is long (0.42/1), after 0.2 nA of leakage was seen at
+       ff_085C_1v98. The receive window is not given by the specification,
+       and a hold of more than the iq bench's 10 us is not simulated.
+     - The iq bench stops if an output moves by more than 0.2 mV over its
+       last 2 us, at every corner and sample.
+   * - P2
+     - serious
+     - VH has no DC solution, so benches with an operating point start from
+       an arbitrary correction.
+     - The ac and noise benches close the store loops for their operating
+       point and hold each VH in a bench source (``benches/store_hold.sp``).
+       The supply bench wakes as the sequencer does.
+     - Row bp_peak_gain and response_typ (peak -0.28 dB at tt_027C_1v80 as
+       before the store); the op value was not compared with the end of a
+       wake-up transient.
+   * - P3
+     - serious
+     - The hold switch opens on the same PR edge that releases the node.
+     - The hold switch is 0.42/0.5 with dummies of 0.42/0.25, so the
+       half-charge dummies are drawable. The edges stay shared.
+     - The iq bench prints the hold step over 100 ns after release
+       (``hold_step_*_mv``), which enters the offset rows.
+   * - P4
+     - serious
+     - The sense output may not reach the VH range at ff_085C_1v98.
+     - Not changed; the correction range was not swept.
+     - The iq bench prints the switch current left at release
+       (``cal_residual_*_ua``), which shows a saturated loop, at every
+       corner and at tt over the samples.
+   * - P5
+     - serious
+     - The store loops' stability is not shown, and they are coupled
+       through the filter.
+     - A zero (60 kOhm in series with the 0.8 pF store) after a transient
+       step showed ringing.
+     - Row cal_loop_pm: the stab bench breaks each store at its sink's gate
+       with the other store closed and prints both margins (61 to 74
+       degrees at the three corners, extracted FDCCII). The store on LP is
+       the weaker one.
+   * - P6
+     - serious
+     - The settling budget is thin and the stretch row of 1.5 us is lost.
+     - Release at cycle 60 instead of 48.
+     - Rows wake_up and ready_after_settle at every corner, the crossings
+       table, and the wake-up rows over the samples (``make mismatch``). The
+       stretch row wake_up_fast is missed and noted by the run.
+   * - P7
+     - serious
+     - The power-down state of the store is not defined.
+     - PR is low in power-down (``ctl``), which turns the sense tails off,
+       and PB at VDD turns the correction sources off; VH floats.
+     - Row i_powerdown at ff_085C_1v98 and the crossings table.
+   * - P8
+     - serious
+     - The supply margin is small.
+     - The correction draws 2 x 7.5 uA; the sense amplifiers and the preset
+       branch run only during precharge and boost.
+     - Rows i_active and i_wake_mean at tt_027C_1v80.
+   * - P9
+     - minor
+     - The store captures whatever flows during precharge, an input offset
+       or a ring-down included.
+     - Not changed. VIN must sit at VCM and be quiet during precharge; this
+       is a condition of use.
+     - Not tested.
+   * - P10
+     - minor
+     - The correction devices load and add noise to the integrating nodes.
+     - The sink is cascoded.
+     - Rows bp_peak_gain and response_typ; the stretch row bp_noise was
+       already missed before the store.
+

@@ -343,3 +343,64 @@ Fix, in the benches: the ac and noise decks take the operating point once with
 PRE high (the store loops closed), copy each VH into a source of
 benches/store_hold.sp and close it, then run with PRE low. The supply bench now
 wakes the filter with the boost and precharge slots as the sequencer does.
+
+LP THD of -38.5 dBc at ss_n40C_1v62
+-----------------------------------
+
+With the offset store in place, the thd bench gave -38.5 dBc at
+ss_n40C_1v62 on the extracted FDCCII (-41.7 dBc on its schematic), against
+the specification's -46 dBc. Before the store the same corner gave -50.7 dBc,
+but only because the Z-copy errors then left VLP 28.6 mV above VCM. A current
+of 0.7 uA injected into node LP after the release, which moves VLP by about
++28 mV, gave -47.3 dBc, and -0.7 uA gave -34.4 dBc (schematic, scratch deck),
+so the distortion comes from the low side of the swing. At the lowest LP
+(0.707 V against VCM of 0.81 V) the unit tails of the pairs that follow LP
+(XT1A, XT1B, XTQPY, XTQNY in cell B, XT3B, XT3X, XTQNX in cell C) come within
+47 mV to 53 mV of their saturation voltage, so their current follows the input
+level and the tail-error cancellation no longer holds.
+
+Attempts, each on the FDCCII schematic at ss_n40C_1v62 with the thd bench:
+
+1. Input and follower pairs W=40 L=0.5 (was 20), so that they sit deeper in
+   weak inversion and raise their sources: -45.7 dBc.
+2. The same pairs at W=60 L=0.5: -47.7 dBc, 1.7 dB inside the limit on the
+   schematic, which the extraction's 3 dB would use up; it also triples the Y
+   input capacitance against the 30 fF of the architecture's budget.
+3. Unit tails W=40 L=4 (the same W/L): -18.0 dBc.
+
+Not fixed. The row stands in ``signoff/pending`` with its figure. A fix needs
+more drain-source voltage for the tails at ss, for example a lower-density
+NMOS unit for the tails alone.
+
+X-loop margin of 30.8 degrees at ss transistors with low passives
+-----------------------------------------------------------------
+
+At the crossing ss_n40C_1v62_rclow (``make crossings``) the worst X loop had
+30.8 degrees. The loop gain of cell A's X+ loop crossed at 56 MHz with about
+85 degrees, then rose back to +0.16 dB near 142 MHz and crossed again near
+155 MHz with the phase near -150 degrees. The common-gate buffers had their
+gate on the shared NC line, which the output cascodes keep moving at that
+frequency. An ideal quiet copy of NC at the buffer gate alone gave 83.7
+degrees.
+
+Fix: the buffer gates sit on NCF, fed from NC through 30 kOhm and held by an
+NMOS unit used as a gate capacitor (corner near 15 MHz), with no added
+current. The crossing gave 70.9 degrees, and 72.4 degrees after the fix below
+(schematic).
+
+X and replica loops at 57 degrees on the extraction at ff_085C_1v98
+--------------------------------------------------------------------
+
+The drawn FDCCII gave 57.1 degrees for both the worst X loop and the replica
+loop at ff_085C_1v98 (row minimum 60), against 65 degrees and more on the
+schematic. With the wiring capacitance of the two A nodes (GAP, GAN) deleted
+from the extracted netlist, the worst X loop went to 65.5 degrees. Both had
+about 145 fF of wiring, 15 fF to 20 fF of it to IREP on the next track and
+column.
+
+Fix: GAP and GAN are quiet nets in ``layout/fdccii.py``, with a free track on
+each side and two clear column slots, Cc is 8.75 um square (was 8.5), and the
+replica's nulling resistor XRZR is 10 kOhm (was 8 kOhm). On the extraction
+the worst X loop is 61.1 degrees and the replica loop 63.2 degrees at
+ff_085C_1v98, and f0 at code 8 moved by 0.03 %. The cause of the replica
+loop's loss was not traced.

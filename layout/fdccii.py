@@ -260,14 +260,14 @@ def grouped(prefix, branches, nf, wf):
 
 NLVT, PLVT, NSTD, PSTD = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"
 PAIRS = [("XM2A", "XM2X"), ("XQPY", "XQPX"), ("XM1A", "XM1B"), ("XQNY", "XQNX"), ("XM3B", "XM3X")]
-TAILS = ["XT2A", "XT2X", "XTQPY", "XTQPX", "XBTP", "XT1A", "XT1B", "XBTN", "XTQNY", "XTQNX", "XT3B", "XT3X"]
+TAILS = ["XT2A", "XT2X", "XTQPY", "XTQPX", "XBTP", "XT1A", "XT1B", "XBTN", "XTQNY", "XTQNX", "XT3B", "XT3X", "XCNCF"]
 NMOS_OUT = ["XMNXP", "XMNZP", "XMNR", "XMNZN", "XMNXN"]
 PMOS_OUT = ["XMPXP", "XMPZP", "XMPR", "XMPC", "XMPZN", "XMPXN"]
 MIRROR = ["XQDP1", "XQDP2", "XLBP", "XLCP", "XQDN1", "XQDN2", "XLBN", "XLCN"]
 NSMALL = ["XMIN", "XWP", "XWN", "XWR", "XDBP", "XDBN", "XDBR", "XDM", "XSPD", "XKC", "XKIN", "XKHN",
           "XSTK", "XSTE", "XSDN", "XAL"]
 PSMALL = ["XMIP", "XUQP", "XUQN", "XUAP", "XUAN", "XUN", "XUR", "XKS", "XKIP", "XKHP"]
-RESISTORS = ["XRLSP", "XRLSN", "XRLR", "XR1D", "XR2D", "XR3D", "XRKXP", "XRKXN", "XRKR", "XRKM", "XRZR"]
+RESISTORS = ["XRLSP", "XRLSN", "XRLR", "XR1D", "XR2D", "XR3D", "XRKXP", "XRKXN", "XRKR", "XRKM", "XRZR", "XRNCF"]
 
 
 def pairs():
@@ -307,9 +307,11 @@ def middle(values):
 
 
 # place every row, each with its own channel above it
-# The X outputs keep a free track on each side, because their wiring
-# capacitance sets the Z current gain error.
-QUIET = {"XP", "XN"}
+# The X outputs and both A nodes keep a free track on each side, and no
+# other column within two slots. The X wiring sets the Z current gain error,
+# and node A coupling to IREP and to the other A node cost the X loops about
+# 2 degrees of margin at ff.
+QUIET = {"XP", "XN", "GAP", "GAN"}
 ROW_NAMES = {"mim": "MIM", "res": "resistor", "VSS": "NMOS", "VDD": "PMOS"}
 
 channels = []        # (pins, y of the channel floor)
@@ -423,7 +425,8 @@ for net, slot, ay, _ in anchors:
 
 def free(slot, low, high, net):
     for other, (sx, slow, shigh) in columns.items():
-        if abs(slot - sx) < 0.1 and low < shigh + 1.0 and high > slow - 1.0:
+        reach = 2.5 * COLUMN if QUIET & {net, other} else 0.1
+        if abs(slot - sx) < reach and low < shigh + 1.0 and high > slow - 1.0:
             return False
     for x1, x2, y1, y2, nets in blocked:
         if x1 < slot < x2 and low < y2 and high > y1 and net not in nets:

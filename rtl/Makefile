@@ -84,6 +84,30 @@ seqbench: | $(RTL_BUILD)
 	    -o $(RTL_BUILD)/tb_rudder_seq.vvp $(SEQ_RTL) $(RTL_DIR)/tb_rudder_seq.sv
 	@$(VVP) -n $(RTL_BUILD)/tb_rudder_seq.vvp
 
+SEQ_MODEL_RTL     = model/rudder_quad_rnm.sv
+SEQ_MODEL_PARAMS ?= tests/cases/seqbench_tt_027C_1v80.params
+SEQ_MODEL_VVP     = $(RTL_BUILD)/tb_rudder_seq_model.vvp
+SEQ_MODEL_LOG     = $(RTL_BUILD)/tb_rudder_seq_model.log
+
+.PHONY: seqbench-figures
+
+# Run the sequencer bench around the filter model and print its failure count
+# The bench log goes to stderr and the figure alone to stdout. The target
+# fails with no figure if the bench stops early or prints no single count.
+seqbench-figures: | $(RTL_BUILD)
+	@rm -f $(SEQ_MODEL_VVP) $(SEQ_MODEL_LOG)
+	@test -f $(SEQ_MODEL_PARAMS) || { echo "no model parameter file $(SEQ_MODEL_PARAMS)" >&2; exit 1; }
+	@echo "compiling the sequencer bench around the model" >&2
+	@$(IVERILOG) $(SEQ_FLAGS) -s tb_rudder_seq_model $(addprefix -P tb_rudder_seq_model.,$(SEQ_COUNTS) $(SEQ_CASES)) \
+	    -o $(SEQ_MODEL_VVP) $(SEQ_RTL) $(SEQ_MODEL_RTL) $(RTL_DIR)/tb_rudder_seq_model.sv >&2
+	@echo "running the bench on $(SEQ_MODEL_PARAMS)" >&2
+	@$(VVP) -n $(SEQ_MODEL_VVP) +rudder_quad_params=$(SEQ_MODEL_PARAMS) > $(SEQ_MODEL_LOG) 2>&1; status=$$?; \
+	    cat $(SEQ_MODEL_LOG) >&2; exit $$status
+	@grep -q 'FATAL' $(SEQ_MODEL_LOG) && { echo "the sequencer bench stopped early" >&2; exit 1; } || true
+	@test "$$(grep -c '^failures = [0-9][0-9]*$$' $(SEQ_MODEL_LOG))" = 1 || \
+	    { echo "the sequencer bench printed no single failure count" >&2; exit 1; }
+	@grep '^failures = ' $(SEQ_MODEL_LOG)
+
 # Check that Verilator and Yosys read the same sources
 rtl-lint: | $(RTL_BUILD)
 	@echo "linting with verilator"

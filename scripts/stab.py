@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""FDCCII loop stability bench."""
+"""FDCCII and offset-store loop stability bench."""
 
 import cmath
 import math
@@ -20,11 +20,24 @@ BREAKS = (
 
 CELLS = ("xa", "xb", "xc")
 
+# offset-store loops of pchg, broken at the gate of the correction sink:
+# (tag, instance of pchg_store in pchg)
+STORES = (("b", "xsb"), ("l", "xsl"))
+STORE_CELL = "pchg_store"
+STORE_SCHEMATIC = Path(__file__).resolve().parents[1] / "design" / "pchg.sp"
+STORE_DEVICE = "XCK"
+STORE_NET = "VH"
+
 FREQ_TEST = 1e6
 R_LOAD = 40e3
 POINTS_PER_DECADE = 40
 
+# The store loops cross near 1 MHz and are down to about 0.01 by 30 MHz, so
+# they take a shorter and coarser sweep to keep the bench's run time down.
+STORE_SWEEP = "ac dec 20 1k 300meg"
+
 OUTPUTS = [f"{cell}_{tag}_{run}.txt" for cell in CELLS for tag, _d, _n in BREAKS for run in "vi"]
+OUTPUTS += [f"cal_{tag}_{run}.txt" for tag, _instance in STORES for run in "vi"]
 OUTPUTS += ["yp.txt", "yn.txt", "rx.txt"]
 
 
@@ -163,21 +176,41 @@ def read_wrdata(path, count):
     return freqs, vectors
 
 
+def broken_loop(workdir, stem, label):
+    """Return (ugb, pm) from the two injection runs STEM_v.txt and STEM_i.txt."""
+    base = os.path.join(workdir, stem + "_")
+    freqs, (vy, _i_v) = read_wrdata(base + "v.txt", 2)
+    freqs_i, (_v_i, i_xy) = read_wrdata(base + "i.txt", 2)
+    if freqs_i != freqs:
+        raise StabError("injection runs of %s differ in frequency" % label)
+    gains = [loop_gain(a, b) for a, b in zip(vy, i_xy)]
+    ugb, pm = margin(freqs, gains)
+    log("%s: unity gain at %.2f MHz, margin %.1f deg" % (label, ugb / 1e6, pm))
+    return ugb, pm
+
+
 def loop_figures(workdir):
     """Return {(cell, tag): (ugb, pm)} for every broken loop."""
     loops = {}
     for cell in CELLS:
         for tag, _devices, _net in BREAKS:
-            base = os.path.join(workdir, "%s_%s_" % (cell, tag))
-            freqs, (vy, _i_v) = read_wrdata(base + "v.txt", 2)
-            freqs_i, (_v_i, i_xy) = read_wrdata(base + "i.txt", 2)
-            if freqs_i != freqs:
-                raise StabError("injection runs of %s %s differ in frequency" % (cell, tag))
-            gains = [loop_gain(a, b) for a, b in zip(vy, i_xy)]
-            ugb, pm = margin(freqs, gains)
-            log("%s loop %s: unity gain at %.2f MHz, margin %.1f deg" % (cell, tag, ugb / 1e6, pm))
-            loops[(cell, tag)] = (ugb, pm)
+            loops[(cell, tag)] = broken_loop(workdir, "%s_%s" % (cell, tag),
+                                             "%s loop %s" % (cell, tag))
     return loops
+
+
+def store_figures(workdir):
+    """Return the margin and bandwidth of each offset-store loop, and the worse margin."""
+    results = {}
+    pms = {}
+    for tag, instance in STORES:
+        ugb, pm = broken_loop(workdir, "cal_" + tag, "store %s (%s)" % (tag, instance))
+        results["cal_%s_pm_deg" % tag] = pm
+        results["cal_%s_ugb_mhz" % tag] = ugb / 1e6
+        pms["store " + tag] = pm
+    name, results["cal_pm_deg"] = pick(pms)
+    log("worst store margin: %s" % name)
+    return results
 
 
 def gain_error(ratio):
@@ -226,10 +259,27 @@ def figures(workdir):
         results[prefix + "_ugb_mhz"] = ugb / 1e6
         log("lowest %s bandwidth: loop %s" % (prefix, name))
     results.update(cell_figures(workdir))
+    results.update(store_figures(workdir))
     return results
 
 
 # Netlist with the loop breaks
+
+def gate_break(name, net, cell="fdccii", schematic=None):
+    """Return the change that moves a schematic device's gate from net to net_BRK."""
+    wanted = probe.schematic_device(name, cell, schematic)
+    if wanted.gate != net.lower():
+        raise StabError("%s has its gate on %s, not %s" % (name, wanted.gate, net))
+    return (wanted, "gate", net + "_BRK")
+
+
+def rewire_breaks(text, cell, changes, sources):
+    """Apply the gate changes inside subckt CELL and add the injection sources."""
+    text, found = probe.rewire(text, cell, changes)
+    for (wanted, _terminal, net), fingers in zip(changes, found):
+        log("break %s on %s in %s: %s" % (net, wanted.name, cell, " ".join(fingers)))
+    return probe.add_lines(text, cell, sources)
+
 
 def insert_breaks(netlist):
     """Move the broken gates onto their own nets inside subckt fdccii.
@@ -242,16 +292,24 @@ def insert_breaks(netlist):
     try:
         for tag, devices, net in BREAKS:
             for name in devices:
-                wanted = probe.schematic_device(name)
-                if wanted.gate != net.lower():
-                    raise StabError("%s has its gate on %s, not %s" % (name, wanted.gate, net))
-                changes.append((wanted, "gate", net + "_BRK"))
+                changes.append(gate_break(name, net))
             sources.append("VBRK%s %s_BRK %s DC 0 AC 0" % (tag.upper(), net, net))
             sources.append("IBRK%s 0 %s_BRK DC 0 AC 0" % (tag.upper(), net))
-        text, found = probe.rewire(netlist, "fdccii", changes)
-        for (wanted, _terminal, net), fingers in zip(changes, found):
-            log("break %s on %s: %s" % (net, wanted.name, " ".join(fingers)))
-        return probe.add_lines(text, "fdccii", sources)
+        return rewire_breaks(netlist, "fdccii", changes, sources)
+    except probe.ProbeError as error:
+        raise StabError("break point: %s" % error)
+
+
+def insert_store_breaks(netlist):
+    """Move the correction sink's gate onto its own net inside subckt pchg_store.
+
+    The one pair of sources serves both stores, each driven in turn.
+    """
+    try:
+        change = gate_break(STORE_DEVICE, STORE_NET, STORE_CELL, STORE_SCHEMATIC)
+        sources = ["VBRK %s_BRK %s DC 0 AC 0" % (STORE_NET, STORE_NET),
+                   "IBRK 0 %s_BRK DC 0 AC 0" % STORE_NET]
+        return rewire_breaks(netlist, STORE_CELL, [change], sources)
     except probe.ProbeError as error:
         raise StabError("break point: %s" % error)
 
@@ -264,7 +322,8 @@ BENCH = """\
 * whole filter in precharge, input at common mode
 * PRE is held high to open the biquad's own 1 MHz loop, which otherwise
 * closes around each X stage through the integrators and leaves the loop
-* gain with no phase reference at low frequency.
+* gain with no phase reference at low frequency. It also turns on the
+* offset stores, whose loops are broken at XCK in turn with the other closed.
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
 XCM vcm 0 vcm_source
@@ -296,6 +355,17 @@ IRX 0 xtp DC 0 AC 0
 """
 
 
+def injection_runs(source, current, node, stem, sweep):
+    """Return the voltage and current injection runs of one break."""
+    runs = []
+    for run, injector in (("v", source), ("i", current)):
+        runs.append(
+            "alter @%s[acmag]=1\n%s\nlet vy = %s\nlet ixy = -i(%s)\n"
+            "wrdata %s_%s.txt vy ixy\nalter @%s[acmag]=0\ndestroy all"
+            % (injector, sweep, node, source, stem, run, injector))
+    return runs
+
+
 def control(points):
     saves = []
     runs = []
@@ -306,11 +376,13 @@ def control(points):
             current = "i.xdut.%s.ibrk%s" % (cell, tag)
             node = "v(xdut.%s.%s_brk)" % (cell, net.lower())
             saves += [node, source + "#branch"]
-            for run, injector in (("v", source), ("i", current)):
-                runs.append(
-                    "alter @%s[acmag]=1\n%s\nlet vy = %s\nlet ixy = -i(%s)\n"
-                    "wrdata %s_%s_%s.txt vy ixy\nalter @%s[acmag]=0\ndestroy all"
-                    % (injector, sweep, node, source, cell, tag, run, injector))
+            runs += injection_runs(source, current, node, "%s_%s" % (cell, tag), sweep)
+    for tag, instance in STORES:
+        path = "xdut.xpchg." + instance
+        source = "v.%s.vbrk" % path
+        node = "v(%s.%s_brk)" % (path, STORE_NET.lower())
+        saves += [node, source + "#branch"]
+        runs += injection_runs(source, "i.%s.ibrk" % path, node, "cal_" + tag, STORE_SWEEP)
     for name, source, probe in (("yp", "vy3", "v(xtp)-v(vcmt) v(y3)-v(vcmt) i(vixp) i(vizp)"),
                                 ("yn", "vy4", "v(xtn)-v(vcmt) v(y4)-v(vcmt) i(vixn) i(vizn)"),
                                 ("rx", "irx", "v(xtp)-v(vcmt) v(y3)-v(vcmt) i(vixp) i(vizp)")):
@@ -338,12 +410,12 @@ def main():
     log("inserting loop breaks")
     broken = os.path.join(workdir, "cells_broken.spice")
     with open(broken, "w") as handle:
-        handle.write(insert_breaks(Path(env["SIGNOFF_NETLIST"]).read_text()))
+        handle.write(insert_store_breaks(insert_breaks(Path(env["SIGNOFF_NETLIST"]).read_text())))
 
     # run every injection
     log("running ngspice at corner %s" % os.environ.get("SIGNOFF_CORNER", "?"))
     header = Path(env["SIGNOFF_HEADER"]).read_text()
-    spice.run("FDCCII loop stability", header, broken, BENCH + control(POINTS_PER_DECADE),
+    spice.run("FDCCII and offset-store loop stability", header, broken, BENCH + control(POINTS_PER_DECADE),
               workdir, "stab", [], root)
 
     for name, value in figures(workdir).items():

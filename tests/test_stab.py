@@ -75,19 +75,30 @@ def write_cell(workdir, freqs, av_p=1.01, av_n=0.995, ai_p=0.98, ai_n=1.004, rx=
     write_wrdata(workdir / "rx.txt", freqs, [z + 0j] * len(freqs), ones, ones, ones)
 
 
-def write_all(workdir, pms=None):
-    """Write a full set of outputs; every loop is a two-pole with its own margin."""
+def placed_two_pole(pm, crossing, pole1):
+    """Return a two-pole loop gain that crosses one at crossing with margin pm."""
+    lag2 = 180 - pm - math.degrees(math.atan(crossing / pole1))
+    pole2 = crossing / math.tan(math.radians(lag2))
+    gain = math.hypot(1, crossing / pole1) * math.hypot(1, crossing / pole2)
+    return two_pole(gain, pole1, pole2)
+
+
+def write_all(workdir, pms=None, stores=None):
+    """Write a full set of outputs; every loop is a two-pole with its own margin.
+
+    The FDCCII loops cross at 40 MHz. stores maps a store tag to its
+    (margin, crossing), by default 70 deg at 3 MHz.
+    """
     freqs = sweep()
     pms = pms or {}
+    stores = stores or {}
     for cell in stab.CELLS:
         for tag, _devices, _net in stab.BREAKS:
-            # second pole placed for the wanted margin at a 40 MHz crossing
-            pm = pms.get((cell, tag), 75.0)
             pole1 = 1e3 if tag == "r" else 1e6
-            lag2 = 180 - pm - math.degrees(math.atan(40e6 / pole1))
-            pole2 = 40e6 / math.tan(math.radians(lag2))
-            gain = math.hypot(1, 40e6 / pole1) * math.hypot(1, 40e6 / pole2)
-            write_loop(workdir, cell, tag, freqs, two_pole(gain, pole1, pole2))
+            write_loop(workdir, cell, tag, freqs, placed_two_pole(pms.get((cell, tag), 75.0), 40e6, pole1))
+    for tag, _instance in stab.STORES:
+        pm, crossing = stores.get(tag, (70.0, 3e6))
+        write_loop(workdir, "cal", tag, freqs, placed_two_pole(pm, crossing, 5e3))
     write_cell(workdir, freqs)
     return freqs
 
@@ -234,6 +245,60 @@ def test_phase_is_kept_apart_from_magnitude(tmp_path, order):
     assert results["x_ai_phase_deg"] == pytest.approx(1.5, rel=1e-6)
 
 
+@pytest.mark.parametrize("worse", ["b", "l"])
+def test_store_figures_take_the_worse_store(tmp_path, worse):
+    print(f"store {worse} planted with the lower margin")
+    other = "l" if worse == "b" else "b"
+    write_all(tmp_path, stores={worse: (48.0, 2e6), other: (66.0, 5e6)})
+    results = stab.figures(tmp_path)
+    assert results[f"cal_{worse}_pm_deg"] == pytest.approx(48.0, abs=0.5)
+    assert results[f"cal_{other}_pm_deg"] == pytest.approx(66.0, abs=0.5)
+    assert results[f"cal_{worse}_ugb_mhz"] == pytest.approx(2.0, rel=0.02)
+    assert results[f"cal_{other}_ugb_mhz"] == pytest.approx(5.0, rel=0.02)
+    assert results["cal_pm_deg"] == pytest.approx(48.0, abs=0.5)
+    # the FDCCII figures do not see the stores
+    assert results["x_pm_deg"] == pytest.approx(75.0, abs=0.5)
+    assert results["x_ugb_mhz"] == pytest.approx(40.0, rel=0.02)
+
+
+def test_store_margin_known_answer(tmp_path):
+    gain, pole1, pole2 = 2000, 2e3, 4e6
+    fc, pm = two_pole_answer(gain, pole1, pole2)
+    print(f"store two poles: crossing {fc / 1e6:.3f} MHz, margin {pm:.2f} deg")
+    write_all(tmp_path)
+    write_loop(tmp_path, "cal", "l", sweep(), two_pole(gain, pole1, pole2))
+    results = stab.store_figures(tmp_path)
+    assert results["cal_l_ugb_mhz"] == pytest.approx(fc / 1e6, rel=0.01)
+    assert results["cal_l_pm_deg"] == pytest.approx(pm, abs=0.5)
+    assert results["cal_pm_deg"] == pytest.approx(min(pm, 70.0), abs=0.5)
+
+
+@pytest.mark.parametrize("name", ["cal_b_v.txt", "cal_l_i.txt"])
+def test_missing_store_output_fails(tmp_path, name):
+    write_all(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(stab.StabError, match="missing simulator output"):
+        stab.figures(tmp_path)
+
+
+def test_garbled_store_output_fails(tmp_path):
+    write_all(tmp_path)
+    path = tmp_path / "cal_b_i.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(stab.StabError, match="garbled"):
+        stab.figures(tmp_path)
+
+
+def test_store_below_one_fails(tmp_path):
+    # a store whose amplifier is off gives no loop gain to speak of
+    freqs = write_all(tmp_path)
+    write_loop(tmp_path, "cal", "b", freqs, lambda f: 0.01 / (1 + 1j * f / 1e6))
+    with pytest.raises(stab.StabError, match="below 1"):
+        stab.store_figures(tmp_path)
+
+
 # simulator output
 
 
@@ -281,8 +346,23 @@ XSXP GAP N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
 """
 
 
+STORE = """.subckt pchg_store NODE VCM PR PRB BST BSTN VPS NB NC PB PC VDD VSS
+XCK CKD VH CKS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQK QKD VH QKS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHN OA PR VH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCH VH CHZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends pchg_store
+.subckt pchg BP LP VCM PR PRB BST NB NC PB PC VDD VSS
+XSB BP VCM PR PRB BST BSTN VPS NB NC PB PC VDD VSS pchg_store
+XSL LP VCM PR PRB BST BSTN VPS NB NC PB PC VDD VSS pchg_store
+.ends pchg
+"""
+
+NETLIST = CELL + STORE
+
+
 def test_breaks_move_only_the_named_gates():
-    lines = stab.insert_breaks(CELL).splitlines()
+    lines = stab.insert_breaks(NETLIST).splitlines()
     assert "XM2X DP XP_BRK S2X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5" in lines
     assert "XM3X DN XN_BRK S3X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5" in lines
     assert any(line.startswith("XSR IREP N_BRK ") for line in lines)
@@ -295,11 +375,51 @@ def test_breaks_move_only_the_named_gates():
     assert lines.index("VBRKR N_BRK N DC 0 AC 0") < lines.index(".ends fdccii")
 
 
+def test_store_break_moves_only_the_sink_gate():
+    lines = stab.insert_store_breaks(stab.insert_breaks(NETLIST)).splitlines()
+    assert any(line.startswith("XCK CKD VH_BRK CKS VSS ") for line in lines)
+    # a device on VH with another length, the hold switch and the store stay on VH
+    assert any(line.startswith("XQK QKD VH QKS ") for line in lines)
+    assert any(line.startswith("XHN OA PR VH ") for line in lines)
+    assert "XCH VH CHZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20" in lines
+    start, end = lines.index(STORE.splitlines()[0]), lines.index(".ends pchg_store")
+    assert start < lines.index("VBRK VH_BRK VH DC 0 AC 0") < end
+    assert start < lines.index("IBRK 0 VH_BRK DC 0 AC 0") < end
+    assert sum("VH_BRK" in line for line in lines) == 3
+    # the FDCCII sources stay in the FDCCII
+    assert lines.index("VBRKP XP_BRK XP DC 0 AC 0") < lines.index(".ends fdccii") < start
+
+
+def test_store_break_control_drives_each_store():
+    text = stab.control(10)
+    for instance in ("xsb", "xsl"):
+        assert f"alter @v.xdut.xpchg.{instance}.vbrk[acmag]=1" in text
+        assert f"alter @i.xdut.xpchg.{instance}.ibrk[acmag]=1" in text
+        assert f"v(xdut.xpchg.{instance}.vh_brk)" in text
+    assert "wrdata cal_b_v.txt vy ixy" in text
+    assert "wrdata cal_l_i.txt vy ixy" in text
+    # the stores take their own sweep, the FDCCII loops keep theirs
+    assert text.count(stab.STORE_SWEEP) == 4
+    assert text.count("ac dec 10 1k 3g") == 2 * len(stab.CELLS) * len(stab.BREAKS) + 3
+
+
 def test_missing_break_point_fails():
     with pytest.raises(stab.StabError):
-        stab.insert_breaks(CELL.replace("XSM M N ", "XSM M M "))
+        stab.insert_breaks(NETLIST.replace("XSM M N ", "XSM M M "))
     with pytest.raises(stab.StabError):
-        stab.insert_breaks(CELL.replace("fdccii", "other"))
+        stab.insert_breaks(NETLIST.replace("fdccii", "other"))
+
+
+@pytest.mark.parametrize("edit", [
+    ("XCK CKD VH CKS", "XCK CKD VX CKS"),       # sink gate on another net
+    ("XCK CKD VH CKS VSS", "XCK CKD VH CKD VSS"),  # sink drain and source on one net
+    ("w=4 l=1 ", "w=2 l=1 "),                  # half the sink missing
+    ("pchg_store", "pchg_cell"),               # no store subckt
+    (".ends pchg_store\n", ""),                 # store never closed
+])
+def test_missing_store_break_fails(edit):
+    with pytest.raises(stab.StabError, match="break point"):
+        stab.insert_store_breaks(NETLIST.replace(*edit))
 
 
 # the command as signoff runs it
@@ -314,7 +434,7 @@ def run_command(tmp_path, ngspice_script):
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text(CELL)
+    (tmp_path / "cells.spice").write_text(NETLIST)
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(run_dir), SIGNOFF_TEMP="27",
                SIGNOFF_VDD="1.8", SIGNOFF_PROCESS="tt", SIGNOFF_CORNER="tt_027C_1v80")
@@ -353,7 +473,7 @@ def test_command_prints_figures_from_good_output(tmp_path):
     # a stand-in ngspice that writes a known set of outputs
     source = tmp_path / "good"
     source.mkdir()
-    write_all(source, {("xc", "p"): 61.0, ("xa", "r"): 64.0})
+    write_all(source, {("xc", "p"): 61.0, ("xa", "r"): 64.0}, {"l": (55.0, 4e6)})
     run_dir, env = run_command(tmp_path, f"#!/bin/sh\ncp {source}/*.txt .\nexit 0\n")
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stab.py")], cwd=ROOT, env=env,
                             capture_output=True, text=True)
@@ -364,3 +484,7 @@ def test_command_prints_figures_from_good_output(tmp_path):
     assert float(printed["rep_pm_deg"]) == pytest.approx(64.0, abs=0.5)
     assert float(printed["x_ai_err_pct"]) == pytest.approx(2.0, rel=1e-6)
     assert cmath.isclose(float(printed["x_res_ohm"]), 100.0, rel_tol=1e-6)
+    assert float(printed["cal_b_pm_deg"]) == pytest.approx(70.0, abs=0.5)
+    assert float(printed["cal_l_pm_deg"]) == pytest.approx(55.0, abs=0.5)
+    assert float(printed["cal_pm_deg"]) == pytest.approx(55.0, abs=0.5)
+    assert float(printed["cal_l_ugb_mhz"]) == pytest.approx(4.0, rel=0.02)

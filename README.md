@@ -12,7 +12,10 @@ shift is a poly resistor carrying a current set by a full-size replica of the
 output stage, so the quiescent current follows process and temperature and
 returns quickly after power-down. A SystemVerilog sequencer on the chip's
 32 MHz clock boosts the bias, precharges both capacitors, releases them and
-raises `ready` once both outputs have settled.
+raises `ready` once both outputs have settled. During the precharge an offset
+store on each integrating node measures the current that the Z outputs would
+leave on it and holds a correction current from the release on, so the
+outputs start at their final DC level in every sample of the mismatch run.
 
 ## Block diagram
 
@@ -32,17 +35,18 @@ raises `ready` once both outputs have settled.
              |     X- = LP ---Riso--------------------------------> VLP
              |                                            |
              | bias (IBIAS, boost)   rtrim x2 (T0..T3)    |
-             | pchg (BP, LP to VCM)  ctl (EN BOOST PRE)   |
+             | pchg (BP, LP to VCM,  ctl (EN BOOST PRE)   |
+             |  offset store each)                        |
              +--------------------------------------------+
   ENABLE --> rudder_seq (32 MHz) --> EN BOOST PRE, ready
 ```
 
 | block | file | contents |
 |---|---|---|
-| `fdccii` | `design/fdccii.sp` | three lvt input pairs, class-AB X+ and X- followers with cascodes, resistor level shift biased by a replica, cascoded Z+ and Z- copies |
-| `bias` | `design/bias.sp` | cascode mirrors from IBIAS, power-down that opens IBIAS, wake-up boost |
-| `rtrim` | `design/rtrim.sp` | tapped res_high_po string, R = 40 kOhm x (0.76 + 0.032 code), lvt switches at the VCM end |
-| `pchg` | `design/pchg.sp` | transmission gates that hold node BP and node LP at VCM |
+| `fdccii` | `design/fdccii.sp`, `layout/fdccii.py` | three lvt input pairs, class-AB X+ and X- followers with cascodes, resistor level shift biased by a replica, cascoded Z+ and Z- copies; drawn, 132 x 281 um |
+| `bias` | `design/bias.sp` | cascode mirrors from IBIAS, power-down that opens IBIAS, wake-up boost through copies of each bias branch |
+| `rtrim` | `design/rtrim.sp` | tapped res_high_po string, R = 40 kOhm x (0.76 + 0.032 code) with its switch, lvt switches at the VCM end |
+| `pchg` | `design/pchg.sp` | precharge of node BP and node LP to VCM, and an offset store on each: sense amplifier, held correction sink, preset |
 | `ctl` | `design/ctl.sp` | buffers and the 4-to-16 trim decoder |
 | `rudder_quad` | `design/rudder_quad.sp` | the top |
 | `rudder_seq` | `rtl/rudder_seq.sv` | wake-up sequencer |
@@ -116,3 +120,5 @@ met and every part that is not built yet, with its reason.
 - `doc/fdccii.rst`: the FDCCII cell, its sizes and its stack table per corner
 - `doc/design_review.rst`: the findings of the design review and what covers each
 - `doc/failures.rst`: design failures, each with its cause and fix
+- `doc/crossings.rst`: the shortest bench of each block at the crossings of the ranges
+- `model/README.md`: the real-number model of the filter and its bench
