@@ -1,0 +1,382 @@
+RUDDER-QUAD datasheet
+=====================
+
+RUDDER-QUAD is a duty-cycled continuous-time biquad for the receive path of an
+ultrasonic time-of-flight sensor, on SKY130 at 1.8 V. It gives a band-pass
+centred on 1.0 MHz with Q = 1 and the matching low-pass. You power it only
+around each ping: from enable, both outputs are settled within 3 us, and a
+SystemVerilog sequencer on your 32 MHz clock raises ``ready`` once they are.
+
+The filter is the three-FDCCII biquad with four grounded resistors and two
+grounded capacitors, f0 = 1/(2 pi R C) and Q = sqrt(R1 C1 / R2 C2). Each FDCCII
+has class-AB X followers whose gate level shift is set by a full-size replica
+of the output stage. An offset store on each integrating node measures, during
+the precharge, the current that the Z copies would leave on it and holds a
+correction from the release on, so the outputs start at their DC level.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - VIN
+     - analog in
+     - filter input, DC level at VCM
+   * - VCM
+     - analog in
+     - mid-supply reference, vdd/2, from up to 200 Ohm
+   * - IBIAS
+     - current in
+     - 10 uA into the pin from a source on VDD; opened in power-down
+   * - EN
+     - logic in
+     - enable, from the sequencer (``en_a``)
+   * - BOOST
+     - logic in
+     - bias boost slot, from the sequencer
+   * - PRE
+     - logic in
+     - precharge and offset-store slot, from the sequencer
+   * - T0 to T3
+     - logic in
+     - trim code 0 to 15, T0 the least significant bit
+   * - VBP
+     - analog out
+     - band-pass output, up to 1 pF
+   * - VLP
+     - analog out
+     - low-pass output, up to 1 pF
+   * - IBP
+     - current out
+     - band-pass current copy (it includes the current of the VBP load)
+   * - IHP
+     - current out
+     - high-pass current copy
+
+The sequencer ``rudder_seq`` (``rtl/rudder_seq.sv``) has the ports ``clk``,
+``rst_n``, ``enable`` in and ``en_a``, ``boost``, ``pre``, ``ready`` out.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 85 C
+   * - Clock of the sequencer
+     - 32 MHz
+   * - Input level for the THD figure
+     - 200 mVpp at 100 kHz on the low-pass
+   * - Output loads
+     - 1 pF on VBP and VLP, 10 kOhm to VCM on IBP and IHP
+
+VIN must sit at VCM and be quiet during the precharge slot, because the
+offset store takes whatever current flows then, an input offset or a
+ring-down included, as the error to cancel.
+
+Wake-up sequence
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle after enable (32 MHz)
+     - Time
+     - Step
+   * - 0
+     - 0
+     - enable synchronised, the filter leaves power-down
+   * - 0 to 18
+     - 0 to 0.56 us
+     - boost: the bias lines are charged by copies of their own branches, the
+       integrating nodes are held at VCM, the offset stores are preset
+   * - 18 to 60
+     - 0.56 us to 1.88 us
+     - precharge: the nodes stay at VCM through the sense resistors, and each
+       offset store settles its correction
+   * - 60
+     - 1.88 us
+     - release: the stores hold, the filter runs
+   * - 94
+     - 2.94 us
+     - ``ready`` rises; both outputs are within 2 mV of their final values
+
+``ready`` falls within three cycles of enable falling, and any low of enable
+restarts the sequence from cycle 0.
+
+Trim
+----
+
+R1 and R2 are one tapped string each, R = 40 kOhm x (0.76 + 0.032 code) with
+its switch, on a common code, so the code moves f0 without moving Q. Search
+the code at 27 C and 1.8 V for each part: the project's search
+(``scripts/trim.py``) bisects on the band-pass f0 from the ac response, and
+ends at code 6 at tt, 0 at ss and 15 at ff. Hold the code over supply and
+temperature.
+
+Results
+-------
+
+Every figure below is from the CI run of commit b562011 on a fresh clone
+(``signoff run`` of ``signoff/rudder_quad.toml`` and ``signoff/fdccii.toml``).
+The rows of the whole filter ran on the transistors with the FDCCII extracted
+(capacitance only) and every other block schematic. The mismatch rows take 30
+fixed-seed samples at tt_027C_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - At
+     - Source
+     - Status
+   * - f0_trimmed
+     - 980.77 kHz
+     - at least 970, at most 1030
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - f0_drift
+     - 951.21 kHz
+     - at least 920, at most 1080
+     - ss_n40C_1v62 temp=85 vdd=1.62
+     - transistors, FDCCII extracted
+     - met
+   * - bp_peak_gain
+     - -0.56254 dB
+     - at least -0.6, at most 0.6
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - wake_up
+     - 2.4293 us
+     - at most 3
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - x_iq_corners
+     - 2.9106 %
+     - at most 25
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - x_iq_mismatch
+     - 20.857 %
+     - at most 25
+     - tt_027C_1v80 sample 25
+     - transistors, FDCCII extracted
+     - met
+   * - lp_thd
+     - -38.533 dBc
+     - at most -46
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - missed (pending)
+   * - i_active
+     - 976.42 uA
+     - at most 1000
+     - tt_027C_1v80
+     - transistors, FDCCII extracted
+     - met
+   * - i_powerdown
+     - 0.16894 uA
+     - at most 1
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - ready_cycles
+     - 94.325 cycles
+     - at most 96
+     - tt_027C_1v80
+     - transistors, FDCCII extracted
+     - met
+   * - ready_after_settle
+     - 518.36 ns
+     - at least 0
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - response_typ
+     - 0.47386 dB
+     - at most 1
+     - tt_027C_1v80
+     - transistors, FDCCII extracted
+     - met
+   * - tone_bp
+     - -0.5307 dB
+     - at least -1.5, at most 1.5
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - x_loop_pm
+     - 61.138 deg
+     - at least 60
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - bias_loop_pm
+     - 63.15 deg
+     - at least 60
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - bias_startup
+     - 1.7279 us
+     - at most 5
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - model_f0
+     - 0.84091 %
+     - at least -3, at most 3
+     - ff_085C_1v98
+     - model against the transistors
+     - met
+   * - seq_bench
+     - 0
+     - at most 0
+     - tt_027C_1v80
+     - sequencer RTL with the model, Icarus
+     - met
+   * - seq_reset
+     - 0
+     - at most 0
+     - tt_027C_1v80
+     - sequencer RTL, Icarus
+     - met
+   * - flow_violations
+     - 0
+     - at most 0
+     - tt_027C_1v80
+     - sequencer, OpenROAD flow
+     - met
+   * - flow_setup_slack
+     - 23.08 ns
+     - at least 0
+     - tt_027C_1v80
+     - sequencer, OpenROAD flow
+     - met
+   * - flow_hold_slack
+     - 0.15 ns
+     - at least 0
+     - tt_027C_1v80
+     - sequencer, OpenROAD flow
+     - met
+   * - wake_up_fast
+     - 2.4293 us
+     - at most 1.5
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - missed (stretch)
+   * - bp_noise
+     - 1054.9 uV
+     - at most 150
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - missed (stretch)
+   * - bp_offset
+     - -31.356 mV
+     - at least -50, at most 50
+     - tt_027C_1v80 sample 7
+     - transistors, FDCCII extracted
+     - met
+   * - lp_offset
+     - -47.767 mV
+     - at least -50, at most 50
+     - tt_027C_1v80 sample 29
+     - transistors, FDCCII extracted
+     - met
+   * - lp_thd_mismatch
+     - -48.921 dBc
+     - at most -46
+     - tt_027C_1v80 sample 22
+     - transistors, FDCCII extracted
+     - met
+   * - bp_offset_corners
+     - -9.001 mV
+     - at least -50, at most 50
+     - tt_027C_1v80
+     - transistors, FDCCII extracted
+     - met
+   * - lp_offset_corners
+     - -24.759 mV
+     - at least -50, at most 50
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - met
+   * - i_wake_mean
+     - 972.87 uA
+     - at most 1000
+     - tt_027C_1v80
+     - transistors, FDCCII extracted
+     - met
+   * - cal_loop_pm
+     - 61.148 deg
+     - at least 60
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - overload_recovery
+     - 1.9357 us
+     - at most 3
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
+   * - z_gain_error
+     - 0.933 %
+     - at least -1, at most 1
+     - ss_n40C_1v62
+     - FDCCII alone, extracted
+     - met
+
+The row lp_thd is missed at ss_n40C_1v62 (-38.5 dBc against -46 dBc), where
+the unit tails of the pairs that follow LP run out of drain-source voltage at
+the low side of a 200 mVpp swing; it stands in ``signoff/pending``. The
+stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed. The rows
+of ``signoff/mismatch/mismatch.toml`` (wake-up, ready, the peak at every code
+and the trimmed tone over the samples) were not run for this revision.
+
+Curves
+------
+
+The curves are drawn by ``scripts/datasheet_plots.py`` from the decks of the
+same sign-off run, each re-run with its data written out: the ac deck at the
+three corners and at every code, and the wake and thd decks at
+tt_027C_1v80. They come from the transistors with the FDCCII extracted.
+
+.. image:: response.png
+   :alt: band-pass and low-pass responses at three corners
+
+.. image:: f0_code.png
+   :alt: band-pass f0 against trim code at three corners
+
+.. image:: wake.png
+   :alt: wake-up waveform with ready
+
+.. image:: lp_spectrum.png
+   :alt: low-pass spectrum at 200 mVpp
+
+Layout
+------
+
+.. image:: fdccii_layout.png
+   :alt: FDCCII layout
+
+The FDCCII is drawn by ``layout/fdccii.py`` (132 um x 297 um) and signed off on
+its own by ``signoff/fdccii.toml``: zero DRC errors in KLayout and Magic, an
+LVS match in netgen, and its Z current-gain error at 1 MHz within 1 % on the
+extraction at every corner. The other blocks are schematic.

@@ -43,7 +43,7 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 | block | file | contents |
 |---|---|---|
-| `fdccii` | `design/fdccii.sp`, `layout/fdccii.py` | three lvt input pairs, class-AB X+ and X- followers with cascodes, resistor level shift biased by a replica, cascoded Z+ and Z- copies; drawn, 132 x 281 um |
+| `fdccii` | `design/fdccii.sp`, `layout/fdccii.py` | three lvt input pairs, class-AB X+ and X- followers with cascodes, resistor level shift biased by a replica, cascoded Z+ and Z- copies; drawn, 132 x 297 um |
 | `bias` | `design/bias.sp` | cascode mirrors from IBIAS, power-down that opens IBIAS, wake-up boost through copies of each bias branch |
 | `rtrim` | `design/rtrim.sp` | tapped res_high_po string, R = 40 kOhm x (0.76 + 0.032 code) with its switch, lvt switches at the VCM end |
 | `pchg` | `design/pchg.sp` | precharge of node BP and node LP to VCM, and an offset store on each: sense amplifier, held correction sink, preset |
@@ -53,43 +53,55 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the last whole `signoff run signoff/rudder_quad.toml` on the
-design of commit 0768284 (verdict SIGNOFF OPEN, 11.4 minutes with `-j 7`).
-Every transistor figure comes from the schematic netlist with estimated wire
-loads; nothing is drawn or extracted yet. "worst figure" is the run nearest its
-limit (or furthest past it), "at" is its corner, and the mismatch rows take 30 fixed-seed
-samples at tt_027C_1v80. Two stretch rows are missed and only noted by the
-run: wake_up_fast (2.46 us at ss_n40C_1v62 against 1.5 us) and bp_noise
-(922 uV to 1066 uV against 150 uV). The open rows are those of
-`signoff/pending`.
+Figures of the CI run of commit b562011 on a fresh clone (`.ci/run`, 32.6
+minutes): `signoff run signoff/fdccii.toml` ended SIGNOFF PASS and
+`signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN, with the four
+planted faults caught. Every row of the whole filter ran on the extracted
+FDCCII (capacitance only); the bias, trim, precharge and control blocks are
+schematic. "worst figure" is the run nearest its limit (or furthest past it),
+"at" is its corner, and the mismatch rows take 30 fixed-seed samples at
+tt_027C_1v80. The row lp_thd is missed at ss_n40C_1v62 and stands in
+`signoff/pending` (design failure "LP THD of -38.5 dBc at ss_n40C_1v62"). Two
+stretch rows are missed and only noted by the run: wake_up_fast and bp_noise.
+The rows over the mismatch run of `signoff/mismatch/mismatch.toml` (wake-up,
+ready, peak at every code, tone) were not run. The datasheet is
+`doc/datasheet.rst`.
 
-| row | worst figure | limit | at | source | over all runs | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| f0_trimmed | 987 kHz | at least 970, at most 1030 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 987.03 to 1001.9 (3 runs) | met |
-| f0_drift | 959.1 kHz | at least 920, at most 1080 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 959.06 to 1027.7 (12 runs) | met |
-| bp_peak_gain | -0.3106 dB | at least -0.6, at most 0.6 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | -0.31063 to -0.28167 (3 runs) | met |
-| wake_up | 2.455 us | at most 3 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 0.98701 to 2.4554 (3 runs) | met |
-| x_iq_corners | 2.565 % | at most 25 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 0.098889 to 2.5653 (3 runs) | met |
-| x_iq_mismatch | 23.11 % | at most 25 | tt_027C_1v80 | schematic, tt_027C_1v80 | 5.2668 to 23.106 (30 runs) | met |
-| lp_thd | -50.68 dBc | at most -46 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | -58.412 to -50.683 (3 runs) | met |
-| i_active | 968.9 uA | at most 1000 | tt_027C_1v80 | schematic, tt_027C_1v80 |  | met |
-| i_powerdown | 0.1675 uA | at most 1 | ff_085C_1v98 | schematic, ff_085C_1v98 |  | met |
-| ready_cycles | 94.33 cycles | at most 96 | tt_027C_1v80 | schematic, tt_027C_1v80 | 94.324 to 94.325 (3 runs) | met |
-| ready_after_settle | 492.2 ns | at least 0 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 492.24 to 1960.6 (3 runs) | met |
-| response_typ | 0.6318 dB | at most 1 | tt_027C_1v80 | schematic, tt_027C_1v80 |  | met |
-| tone_bp | -0.6945 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | schematic, ff_085C_1v98 | -0.6945 to -0.1017 (3 runs) | met |
-| x_loop_pm | 65.42 deg | at least 60 | ff_085C_1v98 | schematic, ff_085C_1v98 | 65.421 to 80.891 (3 runs) | met |
-| bias_loop_pm | 66.68 deg | at least 60 | ff_085C_1v98 | schematic, ff_085C_1v98 | 66.681 to 82.658 (3 runs) | met |
-| bias_startup | 1.71 us | at most 5 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 0.82079 to 1.7105 (3 runs) | met |
-| model_f0 | not built |  |  | - |  | open (pending) |
-| seq_bench | not built |  |  | - |  | open (pending) |
-| seq_reset | 0 | at most 0 | tt_027C_1v80 | sequencer RTL, Icarus |  | met |
-| flow_violations | 0 | at most 0 | tt_027C_1v80 | sequencer, OpenROAD flow |  | met |
-| flow_setup_slack | 23.1 ns | at least 0 | tt_027C_1v80 | sequencer, OpenROAD flow |  | met |
-| flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 | sequencer, OpenROAD flow |  | met |
-| bp_offset | 194.5 mV | at least -50, at most 50 | tt_027C_1v80 | schematic, tt_027C_1v80 | -135.74 to 194.46 (30 runs) | missed (pending) |
-| lp_offset | -285.9 mV | at least -50, at most 50 | tt_027C_1v80 | schematic, tt_027C_1v80 | -285.89 to 276.87 (30 runs) | missed (pending) |
-| overload_recovery | 1.654 us | at most 3 | ss_n40C_1v62 | schematic, ss_n40C_1v62 | 1.5173 to 1.6545 (3 runs) | met |
+| row | worst figure | limit | at | over all runs | status |
+| --- | --- | --- | --- | --- | --- |
+| f0_trimmed | 980.77 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 980.77 to 992.07 (3 runs) | met |
+| f0_drift | 951.21 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 951.21 to 1020.2 (12 runs) | met |
+| bp_peak_gain | -0.56254 dB | at least -0.6, at most 0.6 | ss_n40C_1v62 | -0.56254 to 0.036291 (48 runs) | met |
+| wake_up | 2.4293 us | at most 3 | ss_n40C_1v62 | 2.2601 to 2.4293 (3 runs) | met |
+| x_iq_corners | 2.9106 % | at most 25 | ff_085C_1v98 | 0.073682 to 2.9106 (3 runs) | met |
+| x_iq_mismatch | 20.857 % | at most 25 | tt_027C_1v80 sample 25 | 5.0277 to 20.857 (30 runs) | met |
+| lp_thd | -38.533 dBc | at most -46 | ss_n40C_1v62 | -71.121 to -38.533 (3 runs) | missed (pending) |
+| i_active | 976.42 uA | at most 1000 | tt_027C_1v80 |  | met |
+| i_powerdown | 0.16894 uA | at most 1 | ff_085C_1v98 |  | met |
+| ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.324 to 94.325 (3 runs) | met |
+| ready_after_settle | 518.36 ns | at least 0 | ss_n40C_1v62 | 518.36 to 687.52 (3 runs) | met |
+| response_typ | 0.47386 dB | at most 1 | tt_027C_1v80 |  | met |
+| tone_bp | -0.5307 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.5307 to -0.1239 (3 runs) | met |
+| x_loop_pm | 61.138 deg | at least 60 | ff_085C_1v98 | 61.138 to 77.441 (3 runs) | met |
+| bias_loop_pm | 63.15 deg | at least 60 | ff_085C_1v98 | 63.15 to 81.595 (3 runs) | met |
+| bias_startup | 1.7279 us | at most 5 | ss_n40C_1v62 | 1.056 to 1.7279 (3 runs) | met |
+| model_f0 | 0.84091 % | at least -3, at most 3 | ff_085C_1v98 | 0.53332 to 0.84091 (3 runs) | met |
+| seq_bench | 0  | at most 0 | tt_027C_1v80 |  | met |
+| seq_reset | 0  | at most 0 | tt_027C_1v80 |  | met |
+| flow_violations | 0  | at most 0 | tt_027C_1v80 |  | met |
+| flow_setup_slack | 23.08 ns | at least 0 | tt_027C_1v80 |  | met |
+| flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 |  | met |
+| wake_up_fast | 2.4293 us | at most 1.5 | ss_n40C_1v62 | 2.2601 to 2.4293 (3 runs) | missed (stretch) |
+| bp_noise | 1054.9 uV | at most 150 | ff_085C_1v98 | 912.69 to 1054.9 (3 runs) | missed (stretch) |
+| bp_offset | -31.356 mV | at least -50, at most 50 | tt_027C_1v80 sample 7 | -31.356 to 20.37 (30 runs) | met |
+| lp_offset | -47.767 mV | at least -50, at most 50 | tt_027C_1v80 sample 29 | -47.767 to 14.294 (30 runs) | met |
+| lp_thd_mismatch | -48.921 dBc | at most -46 | tt_027C_1v80 sample 22 | -71.637 to -48.921 (30 runs) | met |
+| bp_offset_corners | -9.001 mV | at least -50, at most 50 | tt_027C_1v80 | -9.001 to 3.0522 (3 runs) | met |
+| lp_offset_corners | -24.759 mV | at least -50, at most 50 | ff_085C_1v98 | -24.759 to -13.234 (3 runs) | met |
+| i_wake_mean | 972.87 uA | at most 1000 | tt_027C_1v80 |  | met |
+| cal_loop_pm | 61.148 deg | at least 60 | ss_n40C_1v62 | 61.148 to 64.031 (3 runs) | met |
+| overload_recovery | 1.9357 us | at most 3 | ss_n40C_1v62 | 1.4345 to 1.9357 (3 runs) | met |
+| z_gain_error (signoff/fdccii.toml) | 0.933 % | at least -1, at most 1 | ss_n40C_1v62 | 0.82 to 0.93 (6 runs) | met |
 
 ## Set-up
 
@@ -108,8 +120,16 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone with an
-empty HOME it took 10 minutes 24 seconds on this 8-core machine (2026-12-25,
-commit 86b6782, verdict SIGNOFF OPEN), within the 30 minutes that CI aims at.
+empty HOME it took 32 minutes 39 seconds on this 8-core machine (2026-12-25,
+commit b562011, verdicts SIGNOFF PASS for the FDCCII and SIGNOFF OPEN for the
+whole filter), a little over the 30 minutes that CI aims at. Longer sweeps are
+make targets outside CI: `make mismatch` (the rows over the mismatch run that
+repeat the wake-up or the trim search), `make crossings` (the shortest bench
+of each block at the crossings of the ranges, `doc/crossings.rst`) and
+`make -f model/Makefile f0-codes` (the model's f0 at every code and corner).
+`python3 scripts/datasheet_plots.py build/signoff/rudder_quad` draws the
+datasheet's curves from a sign-off run's decks; it needs matplotlib, which CI
+does not install.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then
 the run ends SIGNOFF OPEN, and `signoff/pending` lists every figure that is not

@@ -120,3 +120,24 @@ The gains are their values at 1 MHz, so the low-pass DC gain reads a few
 hundredths of a dB under that of the transistors. The model has no noise,
 offset, distortion or supply current, and it does not follow the outputs
 through the wake-up transient.
+
+## Recorded f0 against the code
+
+The last record was made on the design as it stood before commit b562011
+(before the FDCCII's last margin fix), with `make -f model/Makefile f0-codes
+CORNERS=tt_027C_1v80` at typical and `python3 scripts/model.py --codes` on the
+parameter files of the model bench at ss_n40C_1v62 and ff_085C_1v98. It was
+not repeated on b562011. The figures are the model's band-pass f0 in kHz.
+
+| code | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
+|---|---|---|---|
+| 0 | 1242.4 | 1011.3 | 1560.8 |
+| 4 | 1066.2 | 868.8 | 1340.6 |
+| 6 | 995.7 | 811.6 | 1252.3 |
+| 8 | 933.9 | 761.5 | 1174.9 |
+| 12 | 830.8 | 677.9 | 1045.8 |
+| 15 | 767.2 | 626.3 | 966.1 |
+
+Q stays between 1.035 and 1.071 over every code and corner. The LP
+distortion against amplitude is not modelled, because the model has no
+distortion; it is not recorded.
