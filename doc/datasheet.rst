@@ -347,8 +347,11 @@ The row lp_thd is missed at ss_n40C_1v62 (-38.5 dBc against -46 dBc), where
 the unit tails of the pairs that follow LP run out of drain-source voltage at
 the low side of a 200 mVpp swing; it stands in ``signoff/pending``. The
 stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed. The rows
-of ``signoff/mismatch/mismatch.toml`` (wake-up, ready, the peak at every code
-and the trimmed tone over the samples) were not run for this revision.
+of ``signoff/mismatch/mismatch.toml`` were run only in part: a ``make
+mismatch`` on commit b562011 was stopped for time after the wake-up samples,
+whose logs give a wake-up of 1.92 us to 2.55 us and ready 400 ns to 1031 ns
+after both outputs settled in all 30 samples. The peak at every code and the
+trimmed tone over the samples were not run.
 
 Curves
 ------

@@ -219,8 +219,10 @@ and the locked limits it includes). Figures are from the schematic.
      - The settling budget is thin and the stretch row of 1.5 us is lost.
      - Release at cycle 60 instead of 48.
      - Rows wake_up and ready_after_settle at every corner, the crossings
-       table, and the wake-up rows over the samples (``make mismatch``). The
-       stretch row wake_up_fast is missed and noted by the run.
+       table, and the wake-up rows over the samples (``make mismatch``; the
+       logs of the 30 samples on commit b562011 give 1.92 us to 2.55 us and
+       at least 400 ns of ready margin). The stretch row wake_up_fast is
+       missed and noted by the run.
    * - P7
      - serious
      - The power-down state of the store is not defined.

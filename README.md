@@ -63,9 +63,12 @@ schematic. "worst figure" is the run nearest its limit (or furthest past it),
 tt_027C_1v80. The row lp_thd is missed at ss_n40C_1v62 and stands in
 `signoff/pending` (design failure "LP THD of -38.5 dBc at ss_n40C_1v62"). Two
 stretch rows are missed and only noted by the run: wake_up_fast and bp_noise.
-The rows over the mismatch run of `signoff/mismatch/mismatch.toml` (wake-up,
-ready, peak at every code, tone) were not run. The datasheet is
-`doc/datasheet.rst`.
+Of the rows over the mismatch run in `signoff/mismatch/mismatch.toml`, a
+`make mismatch` on commit b562011 was stopped for time after the wake-up
+samples: their logs give a wake-up of 1.92 us to 2.55 us and ready 400 ns to
+1031 ns after both outputs settled, in all 30 samples (signoff gave no verdict
+on them). The peak at every code and the trimmed tone over the samples were not
+run. The datasheet is `doc/datasheet.rst`.
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
