@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -69,9 +72,10 @@ def responses(run, out):
     fig, axes = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner in CORNERS:
         text, folder = deck(run, "ac", corner)
-        text, cut = re.subn(r"^if \$&code = 8\n.*?^end\n(?=\.endc)", "", text, flags=re.M | re.S)
-        if cut != 1:
-            raise PlotError(f"no code loop found in the ac deck at {corner}")
+        try:
+            text = spice.cut_code_sweep(text)
+        except spice.SpiceError as error:
+            raise PlotError(f"{error} at {corner}")
         text = insert_after(text, "let hlp = ", ["wrdata response.txt hbp hlp"])
         run_deck(text, folder, "response")
         freq, (hbp, hlp) = table(folder / "response.txt", 2)

@@ -25,7 +25,6 @@ PARAM_NAMES = [f"r_code_{code}" for code in CODES] + ["c_bp_f", "c_lp_f", "av", 
                                                        "t_wake_us"]
 
 STARTUP_PROBES = ["XMPXP", "XMNXP", "XMPXN", "XMNXN", "XMNR", "XSR"]
-AC_LOOP_MARK = "* band-pass peak at every code"
 
 
 class ModelError(Exception):
@@ -406,15 +405,10 @@ def cell_gains(figures, side="p"):
 
 def ac_without_loop(body):
     """Cut the per-code peak sweep out of the ac deck, keeping its code 8 figures."""
-    lines = body.splitlines()
-    starts = [i for i, line in enumerate(lines) if line.strip() == AC_LOOP_MARK]
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
-        raise ModelError("ac deck has no single per-code sweep before .endc")
-    cut = lines[starts[0]:ends[0]]
-    if not any(line.strip().startswith("if $&code = 8") for line in cut):
-        raise ModelError("ac deck's per-code sweep is not the code 8 block")
-    return "\n".join(lines[:starts[0]] + lines[ends[0]:]) + "\n"
+    try:
+        return spice.cut_code_sweep(body)
+    except spice.SpiceError as error:
+        raise ModelError(str(error))
 
 
 # Bench

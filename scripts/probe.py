@@ -210,8 +210,9 @@ def rewire(text, cell, changes, where="netlist"):
 def add_lines(text, cell, extra, where="netlist"):
     """Put lines just before the .ends of subckt CELL."""
     lines = text.splitlines()
-    _start, end = cell_span(logical_lines(text), cell, where)
-    index = logical_lines(text)[end][0]
+    logical = logical_lines(text)
+    _start, end = cell_span(logical, cell, where)
+    index = logical[end][0]
     return "\n".join(lines[:index] + extra + lines[index:]) + "\n"
 
 

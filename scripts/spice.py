@@ -53,6 +53,19 @@ def deck_body(path, params):
     return "\n".join(text) + "\n"
 
 
+def cut_code_sweep(body):
+    """Cut the ac deck's per-code peak sweep, from its `if $&code = 8` to .endc.
+
+    Works on the deck as written and on the comment-free copy that signoff runs.
+    """
+    lines = body.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.strip().startswith("if $&code = 8")]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
+        raise SpiceError("ac deck has no single per-code sweep before .endc")
+    return "\n".join(lines[:starts[0]] + lines[ends[0]:]) + "\n"
+
+
 def parse_figures(text, names):
     """Pick 'name = number' lines out of ngspice output; every name must be there."""
     found = {}

@@ -66,3 +66,13 @@ def test_root_put_into_included_bench_file(tmp_path):
 def test_missing_included_file_fails(tmp_path):
     with pytest.raises(OSError):
         spice.expand_root(".include benches/none.sp\n", tmp_path)
+
+
+def test_code_sweep_cut_from_the_deck_signoff_runs():
+    body = ("ac dec 200 10k 10meg\n"
+            'echo "bp_f0_khz = $&bp_f0_khz"\n'
+            "if $&code = 8\nforeach b0 0 1\nac dec 200 10k 10meg\nend\nend\n.endc\n.end\n")
+    cut = spice.cut_code_sweep(body)
+    assert cut == 'ac dec 200 10k 10meg\necho "bp_f0_khz = $&bp_f0_khz"\n.endc\n.end\n'
+    with pytest.raises(spice.SpiceError):
+        spice.cut_code_sweep(cut)
