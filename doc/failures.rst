@@ -404,3 +404,17 @@ replica's nulling resistor XRZR is 10 kOhm (was 8 kOhm). On the extraction
 the worst X loop is 61.1 degrees and the replica loop 63.2 degrees at
 ff_085C_1v98, and f0 at code 8 moved by 0.03 %. The cause of the replica
 loop's loss was not traced.
+
+Benches left on the old wake-up slots
+-------------------------------------
+
+After the release moved to cycle 60, the thd bench still started with EN high
+and PRE low, and the startup and overload benches still drove 16 boost and
+24 precharge cycles. The offset stores were then never calibrated, or cut off
+early: the first sign-off run of the store gave LP THD of -4.8 dBc at
+ss_n40C_1v62, a start-up of 5.94 us at ss_n40C_1v62 and an overload run that
+stopped on outputs not settled.
+
+Fix: the three benches drive 18 boost and 60 precharge cycles as the
+sequencer does, and the thd tone starts at 4 us, after ready, so that the
+stores see a quiet input. The start-up at ss_n40C_1v62 is 1.73 us.
