@@ -6,14 +6,14 @@ RUDDER-QUAD FDCCII Z current gain at 1 MHz
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
 XCM vcm 0 vcm_source
-XBIAS ibias nb nc pb pc irep irepu irepv vdd 0 vdd 0 bias
+XBIAS ibias nb nbt nc pb pc irep irepu irepv vdd 0 vdd 0 bias
 RIU vdd irepu 10k
 RIV vdd irepv 10k
 
 * cell with Y1 and Y2 at VCM, each X driven from its own Y input
 VY3 y3 vcm DC 0 AC 1
 VY4 y4 vcm DC 0 AC 1
-XDUT vcm vcm y3 y4 xp xn zp zn vcm vdd 0 nb nc pb pc irep vdd fdccii
+XDUT vcm vcm y3 y4 xp xn zp zn vcm vdd 0 nb nbt nc pb pc irep vdd fdccii
 
 * X into 40 kOhm to VCM, as R3 and R4 load it in the filter; Z held at VCM
 VIXP xp xpl 0

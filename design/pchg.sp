@@ -26,8 +26,8 @@ XRB SNS BST VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * correction current, a fixed source against a sink set by VH
 XCS CSP PB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of the PMOS unit, 7.5 uA covers the Z error of every sample
-XCC NODE PC CSP VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode unit, keeps the node impedance high
-XCN NODE NC CKD VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS cascode unit; without it the sink costs 0.14 dB of BP peak
+XCC NODE PC CSP VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS cascode unit, keeps the node impedance high
+XCN NODE NC CKD VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ NMOS cascode unit; without it the sink costs 0.14 dB of BP peak
 XCK CKD VH CKS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ correction sink
 XRK CKS VSS VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kOhm: about 45 uS, so a 1 mV hold step moves the node current by only 45 nA
 
@@ -56,9 +56,9 @@ XPS VPS BST VH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps
 
 * preset level, a copy of the correction pair at balance, on only during BST
 XQS QSP PB VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ copy of XCS
-XQC QCD PC QSP VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XCC
+XQC QCD PC QSP VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XCC
 XQE QCD BST VPS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the branch outside the boost slot
-XQN VPS NC QKD VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XCN
+XQN VPS NC QKD VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of XCN
 XQK QKD VPS QKS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XCK, gate on the cascode drain
 XQR QKS VSS VSS sky130_fd_pr__res_high_po w=1 l=45 $ copy of XRK
 XVC VPS BSTN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds VPS at VSS outside the boost slot, so the preset switch sees no gate drive

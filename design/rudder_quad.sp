@@ -8,16 +8,18 @@ XCTL EN BOOST PRE T0 T1 T2 T3 PDB BST PR PRB
 + VDD VSS ctl
 
 * bias distribution
-XBIAS IBIAS NB NC PB PC IREP0 IREP1 IREP2 PDB BST VDD VSS bias
+XBIAS IBIAS NB NBT NC PB PC IREP0 IREP1 IREP2 PDB BST VDD VSS bias
 
 * cell A: notch on X+, band-pass on X-
-XA VIN BP VCM VIN NOTCH ABP VCM IBP VCM VDD VSS NB NC PB PC IREP0 PDB fdccii
+* VIN enters on Y3, so that the Y1/Y2 and Y3/XP pairs see only BP below f0
+* and their tails stay matched to the tail-error followers.
+XA VCM BP VIN VCM NOTCH ABP VCM IBP VCM VDD VSS NB NBT NC PB PC IREP0 PDB fdccii
 
 * cell B: high-pass into R1, its copy integrated on C1
-XB NOTCH LP VCM VCM HP HPN BP IHP VCM VDD VSS NB NC PB PC IREP1 PDB fdccii
+XB NOTCH LP VCM VCM HP HPN BP IHP VCM VDD VSS NB NBT NC PB PC IREP1 PDB fdccii
 
 * cell C: two followers, band-pass into R2 and low-pass out
-XC VCM VCM BP LP BPC CLP LP VCM VCM VDD VSS NB NC PB PC IREP2 PDB fdccii
+XC VCM VCM BP LP BPC CLP LP VCM VCM VDD VSS NB NBT NC PB PC IREP2 PDB fdccii
 
 * trimmed R1 and R2
 XR1 HP VCM
@@ -40,8 +42,8 @@ CW14 CLP VSS 5f $ wire estimate
 XR4 HPN VCM VSS sky130_fd_pr__res_high_po w=1 l=122
 
 * integrating capacitors
-XC1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=42.10 l=42.10 $ XCN counts in node BP, so C1 is smaller than C2
-XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=43.44 l=43.44 $ 0.43 um off both sides for the larger Cc, so the node acts as 4.19 pF with its X-node loads (ac bench f0 at code 8 meets its equations), f0 of 950 kHz at code 7.5 (R11)
+XC1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=41.87 l=41.87 $ XCN counts in node BP, so C1 is smaller than C2
+XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=43.20 l=43.20 $ node acts as 4.19 pF with its X-node loads (ac bench f0 at code 8 meets its equations); both 1.1 % smaller in area since the tails moved to NBT, which left ss at code 0 under 970 kHz
 
 * node padding, set from the ac bench at tt
 XC1P BP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -14,7 +14,9 @@ A review of the first built filter ran the project's benches over the
 fixed-seed mismatch run and found B1 to B5. The offset store that fixes B1
 adds a block to the signal path, so its plan had a review of its own by a
 reader who had only the specification and the plan; its findings are P1 to
-P10.
+P10. The change that fixed the LP distortion at ss_n40C_1v62 (cell A takes
+VIN on Y3, and the pair tails move to the line NBT) had a review of the same
+kind; its findings are T1 to T4.
 
 Each row names the run or test that covers the finding today. A row of the
 sign-off configuration is named by its row name (``signoff/rudder_quad.toml``
@@ -248,4 +250,32 @@ and the locked limits it includes). Figures are from the schematic.
      - The sink is cascoded.
      - Rows bp_peak_gain and response_typ; the stretch row bp_noise was
        already missed before the store.
-
+   * - T1
+     - serious
+     - With VIN on Y3, the band-pass peak at VBP is the ratio of the
+       transconductances of the Y3/XP and Y4/XN pairs, where VIN on Y1 and
+       Y4 made it exactly 1. A 1 % ratio error costs 0.086 dB.
+     - Not changed, because the old mapping misses LP THD. The two pairs and
+       their resistors are drawn side by side.
+     - Row bp_peak_gain at every corner and code, and row
+       bp_peak_gain_mismatch over the samples (``make mismatch``).
+   * - T2
+     - serious
+     - With VIN on Y3, the pairs of A carry the whole BP signal at f0, which
+       could add distortion at VBP in the band of use.
+     - Not changed. A scratch copy of the thd deck with a 1 MHz, 100 mV tone
+       at ss_n40C_1v62 gave 0.31 mV of second harmonic at VBP against
+       0.78 mV with VIN on Y1 and Y4 (schematic, not committed).
+     - No row of the specification covers it.
+   * - T3
+     - minor
+     - NBT, a half unit carrying 30 gates, ripples near f0, and the ripple
+       turns differential in pairs that carry signal current.
+     - Not changed. The same scratch run gave 0.5 mV of NBT ripple at 1 MHz.
+     - Rows lp_thd and bp_peak_gain.
+   * - T4
+     - minor
+     - The supply margin at tt_027C_1v80 shrinks by the 5 uA of NBT and the
+       30 uA of its boost copies.
+     - Half units for the steady branch.
+     - Rows i_active and i_wake_mean at tt_027C_1v80.

@@ -368,9 +368,33 @@ Attempts, each on the FDCCII schematic at ss_n40C_1v62 with the thd bench:
    input capacitance against the 30 fF of the architecture's budget.
 3. Unit tails W=40 L=4 (the same W/L): -18.0 dBc.
 
-Not fixed. The row stands in ``signoff/pending`` with its figure. A fix needs
-more drain-source voltage for the tails at ss, for example a lower-density
-NMOS unit for the tails alone.
+A breakdown of the second harmonic at ss_n40C_1v62 (scratch copies of the
+thd deck that print the harmonics of each X error and of the bias lines,
+schematic) then found two causes, neither of them the headroom alone:
+
+* In cell A, VIN on Y1 and Y4 put the whole input across the Y1/Y2 and
+  Y4/XN pairs below f0, so each carried about 3 uA of its 9 uA as signal.
+  The swinging device then sat 11 mV below its tail-error follower, and with
+  the tail conductance of 6.3 uS at the low peak (2.2 uS at VCM) 64 nA was
+  left at node A+. The X+ error of A had 0.58 mV of second harmonic, the
+  largest of any cell.
+* The swinging tails pull signal current into their gate line through
+  Cgd, which grows near triode. NB carried 40 uV at the fundamental and
+  18 uV at the second harmonic, and through PB (65 uV) it moved NC
+  (450 uV), PC and every mirror in the filter. The correction source of each
+  offset store, on PB, put 2.6 nA of second harmonic into node BP and node
+  LP.
+
+Fix: cell A takes VIN on Y3, with Y1 and Y4 at VCM. Its outputs keep their
+values, and its pairs now see only BP below f0. The ten pair and follower
+tails of each cell move to a line of their own, NBT, made in ``bias`` by a
+half unit at 5 uA and boosted like NB. Its ripple is common to every tail,
+and each node A has two tails below it and two mirrored above it, so the
+ripple cancels there. Either change alone gave -45.5 dBc (cell A) or
+-44.4 dBc (NBT) on the schematic. Both together give -51.7 dBc, and -47.3 dBc
+on the extraction, whose remaining loss is the next note. At 1 MHz and
+100 mV the VBP second harmonic fell from 0.78 mV to 0.31 mV (same scratch
+decks, schematic).
 
 X-loop margin of 30.8 degrees at ss transistors with low passives
 -----------------------------------------------------------------
@@ -418,3 +442,40 @@ stopped on outputs not settled.
 Fix: the three benches drive 18 boost and 60 precharge cycles as the
 sequencer does, and the thd tone starts at 4 us, after ready, so that the
 stores see a quiet input. The start-up at ss_n40C_1v62 is 1.73 us.
+
+Every X follower 10 mV low on the extraction
+--------------------------------------------
+
+With the fix above the thd bench gave -51.4 dBc on the schematic and
+-47.3 dBc on the extraction at ss_n40C_1v62. The iq bench showed every X
+follower of the extracted filter 10.1 mV low at tt_027C_1v80, in all six
+alike, and LP 22 mV below VCM. With the wiring capacitance deleted from the
+extracted netlist the distortion was the same, so the cause sat in the
+devices. The models bin by finger width. The FDCCII draws each unit as two
+fingers of 10 um, but the schematics of ``bias`` and ``pchg`` wrote it as one
+finger of 20 um. At the same gate voltage the drawn NMOS unit carries 1.6 %
+less and the drawn PMOS unit up to 5 % more, so the PMOS load of node A
+(XLDP) and the NMOS tail of its common-gate buffer (XBTP) no longer cancel.
+
+Fix: every transistor of ``fdccii`` carries the finger count that the layout
+draws (nf), and ``layout/fdccii.py`` stops if the two differ. The units of
+``bias`` and ``pchg`` carry nf=2. The follower offsets of the extracted
+filter are now 1.4 mV at tt_027C_1v80 and 5.7 mV at ss_n40C_1v62, and the
+thd bench gives -51.1 dBc at ss_n40C_1v62 on the extraction.
+
+
+Trimmed f0 of 967.8 kHz at ss_n40C_1v62
+---------------------------------------
+
+The first sign-off run after the two notes above gave f0_trimmed of
+967.8 kHz at ss_n40C_1v62 (limit 970 kHz). The search ends at code 0 there,
+the end of the string, and the changes had lowered f0 at every code by about
+1 % (937.2 kHz to 927.3 kHz at code 8, tt_027C_1v80, schematic). Moving cell
+A's input accounts for 0.2 % of it and the finger counts of ``bias`` and
+``pchg`` for less than 0.1 %; the rest came with the tails on NBT and was not
+traced further.
+
+Fix: C1 and C2 are 1.1 % smaller in area (41.87 um and 43.20 um square). The
+trim bench now ends at 977.1 kHz at ss_n40C_1v62 (code 0), 984.8 kHz at
+tt_027C_1v80 (code 6) and 987.4 kHz at ff_085C_1v98 (code 15), on the
+extraction.

@@ -90,6 +90,7 @@ def read_devices():
 DEVICES = read_devices()
 print(f"read {len(DEVICES)} devices from {SCHEMATIC.relative_to(ROOT)}")
 drawn = {}
+fingers = {}
 
 
 # one transistor unit with nf fingers of width wf
@@ -101,6 +102,7 @@ def transistor(x0, name, nf, wf, length=None, model=None, rail=None):
         drain, gate, source, body = device["nets"]
         assert body == rail, name
         drawn[name] = drawn.get(name, 0) + nf * wf
+        fingers[name] = fingers.get(name, 0) + nf
     else:
         drain = gate = source = rail
     pitch = SD + length
@@ -454,7 +456,7 @@ for net, ax, ay, is_plate in anchors:
         via3(columns[net][0], ay)
 
 # port labels
-PORTS = "Y1 Y2 Y3 Y4 XP XN ZP ZN VCM VDD VSS NB NC PB PC IREP PDB".split()
+PORTS = "Y1 Y2 Y3 Y4 XP XN ZP ZN VCM VDD VSS NB NBT NC PB PC IREP PDB".split()
 for port in PORTS:
     found = [(x1, y) for net, y, x1, _ in tracks if net == port]
     if found:
@@ -469,6 +471,8 @@ for name, device in DEVICES.items():
     size = device.get("w") if device["model"].startswith(("nfet", "pfet", "cap")) else device.get("l")
     if abs(drawn.get(name, 0) - size) > 1e-6:
         sys.exit(f"{name}: drawn {drawn.get(name, 0)}, schematic {size}")
+    if device["model"].startswith(("nfet", "pfet")) and fingers[name] != device.get("nf", 1):
+        sys.exit(f"{name}: drawn with {fingers[name]} fingers, schematic nf={device.get('nf', 1):g}")
 
 top.flatten(-1, True)
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)

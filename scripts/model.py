@@ -335,12 +335,12 @@ CELL_BENCH = """\
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
 XCM vcm 0 vcm_source
-XBIAS ibias nb nc pb pc irep irepu irepv vdd 0 vdd 0 bias
+XBIAS ibias nb nbt nc pb pc irep irepu irepv vdd 0 vdd 0 bias
 RIU vdd irepu 10k
 RIV vdd irepv 10k
 VY3 y3 vcm DC 0 AC 0
 VY4 y4 vcm DC 0 AC 0
-XT1 vcm vcm y3 y4 xp xn zp zn vcm vdd 0 nb nc pb pc irep vdd fdccii
+XT1 vcm vcm y3 y4 xp xn zp zn vcm vdd 0 nb nbt nc pb pc irep vdd fdccii
 VIXP xp xpl 0
 RXP xpl vcm 40k
 VIXN xn xnl 0

@@ -339,12 +339,12 @@ XLD vbp vlp ibp ihp vcm 0 out_loads
 * test cell with 40 kOhm on both X outputs, on its own bias and VCM
 XIBT vdd ibiast ibias_source
 XCMT vcmt 0 vcm_source
-XBIAST ibiast nbt nct pbt pct irept irepu irepv vdd 0 vdd 0 bias
+XBIAST ibiast nbt nbtt nct pbt pct irept irepu irepv vdd 0 vdd 0 bias
 RIU vdd irepu 10k
 RIV vdd irepv 10k
 VY3 y3 vcmt DC 0 AC 0
 VY4 y4 vcmt DC 0 AC 0
-XT1 vcmt vcmt y3 y4 xtp xtn ztp ztn vcmt vdd 0 nbt nct pbt pct irept vdd fdccii
+XT1 vcmt vcmt y3 y4 xtp xtn ztp ztn vcmt vdd 0 nbt nbtt nct pbt pct irept vdd fdccii
 VIXP xtp xtpl 0
 RXP xtpl vcmt 40k
 VIXN xtn xtnl 0

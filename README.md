@@ -44,7 +44,7 @@ outputs start at their final DC level in every sample of the mismatch run.
 | block | file | contents |
 |---|---|---|
 | `fdccii` | `design/fdccii.sp`, `layout/fdccii.py` | three lvt input pairs, class-AB X+ and X- followers with cascodes, resistor level shift biased by a replica, cascoded Z+ and Z- copies; drawn, 132 x 297 um |
-| `bias` | `design/bias.sp` | cascode mirrors from IBIAS, power-down that opens IBIAS, wake-up boost through copies of each bias branch |
+| `bias` | `design/bias.sp` | cascode mirrors from IBIAS, a gate line of its own (NBT) for the input pair tails, power-down that opens IBIAS, wake-up boost through copies of each bias branch |
 | `rtrim` | `design/rtrim.sp` | tapped res_high_po string, R = 40 kOhm x (0.76 + 0.032 code) with its switch, lvt switches at the VCM end |
 | `pchg` | `design/pchg.sp` | precharge of node BP and node LP to VCM, and an offset store on each: sense amplifier, held correction sink, preset |
 | `ctl` | `design/ctl.sp` | buffers and the 4-to-16 trim decoder |
