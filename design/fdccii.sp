@@ -35,7 +35,7 @@ XDP DP DP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=
 * input pair 3 (Y4 to node A-, XN side to VDD)
 XM3B GAN Y4 S3B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ matches M1A
 XM3X DN XN S3X VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ feedback input of the X- loop
-XR3D S3B S3X VSS sky130_fd_pr__res_high_po w=1 l=60 $ same as R1D
+XR3D S3B S3X VSS sky130_fd_pr__res_high_po w=1 l=62.5 $ 4 % over R1D: the X- gain of the Y1/Y2 difference is 3 % high, which lifts the VBP peak by 0.25 dB to centre its code-dependent loss
 XT3B S3B NBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit tail
 XT3X S3X NBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ NMOS unit tail
 

@@ -50,14 +50,12 @@ supply::
 Results
 -------
 
-The runs were made on the design of commit 817f9c6. Every row held at every
-crossing except x_loop_pm at ss_n40C_1v62_rclow, where the X loop of cell A
-had 30.8 degrees. That was mended (design failure "X-loop margin of 30.8
-degrees at ss transistors with low passives"); the stab bench at that corner
-gave 70.9 degrees with the fix, and 72.4 degrees on the FDCCII as it now
-stands, with 78.6 degrees for the replica loop. The other benches were not
-run again at the crossings after the FDCCII changes of the fix and of the
-extraction margins.
+The runs below were made on the design of commit 979bea3, with the input of
+cell A on Y3, the pair tails on NBT and the finger counts as drawn. Every row
+held at every crossing. An earlier run, on commit 817f9c6, had missed
+x_loop_pm at ss_n40C_1v62_rclow with 30.8 degrees in the X loop of cell A;
+that was mended (design failure "X-loop margin of 30.8 degrees at ss
+transistors with low passives") and gives 71.4 degrees here.
 
 .. list-table::
    :header-rows: 1
@@ -70,66 +68,66 @@ extraction margins.
      - ff_085C_1v98_rchigh
    * - bp_peak_gain
      - -0.6 to 0.6 dB
-     - -0.3243
-     - -0.4307
-     - -0.4453
-     - -0.3147
+     - -0.3192
+     - -0.4143
+     - -0.4418
+     - -0.3047
    * - bp_offset
      - -50 to 50 mV
-     - -2.224
-     - 11.68
-     - 2.757
+     - -2.788
+     - 11.16
+     - 1.783
      - 13.66
    * - lp_offset
      - -50 to 50 mV
-     - -15.67
-     - -0.9739
-     - 1.745
-     - -13.03
+     - -15.62
+     - -0.8802
+     - 2.011
+     - -12.28
    * - x_iq_corners
      - at most 25 %
-     - 0.9623
-     - 1.162
-     - 3.782
-     - 5.426
+     - 0.9566
+     - 1.297
+     - 3.784
+     - 5.729
    * - x_loop_pm
      - at least 60 deg
-     - 82.52
-     - 67.37
-     - 30.82 (missed)
-     - 79.19
+     - 81.97
+     - 67.67
+     - 71.36
+     - 79.31
    * - bias_loop_pm
      - at least 60 deg
-     - 85.99
-     - 71.29
-     - 75.68
-     - 86.41
+     - 91.93
+     - 77.43
+     - 77.88
+     - 94.58
    * - bias_startup
      - at most 5 us
-     - 1.291
-     - 1.175
-     - 1.708
-     - 1.371
+     - 1.097
+     - 1.097
+     - 1.139
+     - 1.096
    * - wake_up
      - at most 3 us
-     - 2.318
-     - 2.17
-     - 1.693
-     - 2.77
+     - 2.311
+     - 2.164
+     - 1.664
+     - 2.759
    * - ready_after_settle
      - at least 0 ns
-     - 629.3
-     - 777.4
-     - 1255
-     - 178
+     - 636.4
+     - 783.3
+     - 1283
+     - 189.1
    * - i_powerdown
      - at most 1 uA
-     - 0.0006678
+     - 0.0006916
      - 0.08875
-     - 0.0004992
-     - 0.1688
+     - 0.000507
+     - 0.1689
 
 The band-pass peak is the worst of the 16 trim codes. Wake-up at
-ff_085C_1v98_rchigh, 2.77 us with ready 178 ns after the outputs settle, is
+ff_085C_1v98_rchigh, 2.76 us with ready 189 ns after the outputs settle, is
 the closest to its limit.
 

@@ -58,7 +58,7 @@ Pins
      - band-pass current copy (it includes the current of the VBP load)
    * - IHP
      - current out
-     - high-pass current copy
+     - high-pass current copy, 3 % above HP/R4
 
 The sequencer ``rudder_seq`` (``rtl/rudder_seq.sv``) has the ports ``clk``,
 ``rst_n``, ``enable`` in and ``en_a``, ``boost``, ``pre``, ``ready`` out.
