@@ -123,13 +123,13 @@ R1 and R2 are one tapped string each, R = 40 kOhm x (0.76 + 0.032 code) with
 its switch, on a common code, so the code moves f0 without moving Q. Search
 the code at 27 C and 1.8 V for each part: the project's search
 (``scripts/trim.py``) bisects on the band-pass f0 from the ac response, and
-ends at code 6 at tt, 0 at ss and 15 at ff. Hold the code over supply and
+ends at code 6 at tt, 0 at ss and 14 at ff. Hold the code over supply and
 temperature.
 
 Results
 -------
 
-Every figure below is from the CI run of commit b562011 on a fresh clone
+Every figure below is from the CI run of commit 0436744 on a fresh clone
 (``signoff run`` of ``signoff/rudder_quad.toml`` and ``signoff/fdccii.toml``).
 The rows of the whole filter ran on the transistors with the FDCCII extracted
 (capacitance only) and every other block schematic. The mismatch rows take 30
@@ -145,55 +145,55 @@ fixed-seed samples at tt_027C_1v80.
      - Source
      - Status
    * - f0_trimmed
-     - 980.77 kHz
+     - 976.24 kHz
      - at least 970, at most 1030
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - f0_drift
-     - 951.21 kHz
+     - 944.15 kHz
      - at least 920, at most 1080
      - ss_n40C_1v62 temp=85 vdd=1.62
      - transistors, FDCCII extracted
      - met
    * - bp_peak_gain
-     - -0.56254 dB
+     - -0.29633 dB
      - at least -0.6, at most 0.6
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - wake_up
-     - 2.4293 us
+     - 2.4047 us
      - at most 3
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - x_iq_corners
-     - 2.9106 %
+     - 2.8575 %
      - at most 25
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - x_iq_mismatch
-     - 20.857 %
+     - 23.115 %
      - at most 25
-     - tt_027C_1v80 sample 25
+     - tt_027C_1v80 sample 21
      - transistors, FDCCII extracted
      - met
    * - lp_thd
-     - -38.533 dBc
+     - -51.115 dBc
      - at most -46
      - ss_n40C_1v62
      - transistors, FDCCII extracted
-     - missed (pending)
+     - met
    * - i_active
-     - 976.42 uA
+     - 978.4 uA
      - at most 1000
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - i_powerdown
-     - 0.16894 uA
+     - 0.16897 uA
      - at most 1
      - ff_085C_1v98
      - transistors, FDCCII extracted
@@ -205,45 +205,45 @@ fixed-seed samples at tt_027C_1v80.
      - transistors, FDCCII extracted
      - met
    * - ready_after_settle
-     - 518.36 ns
+     - 542.9 ns
      - at least 0
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - response_typ
-     - 0.47386 dB
+     - 0.66397 dB
      - at most 1
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - tone_bp
-     - -0.5307 dB
+     - -0.2854 dB
      - at least -1.5, at most 1.5
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - x_loop_pm
-     - 61.138 deg
+     - 61.385 deg
      - at least 60
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - bias_loop_pm
-     - 63.15 deg
+     - 63.978 deg
      - at least 60
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - bias_startup
-     - 1.7279 us
+     - 1.6211 us
      - at most 5
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - model_f0
-     - 0.84091 %
+     - 1.9546 %
      - at least -3, at most 3
-     - ff_085C_1v98
+     - ss_n40C_1v62
      - model against the transistors
      - met
    * - seq_bench
@@ -277,89 +277,90 @@ fixed-seed samples at tt_027C_1v80.
      - sequencer, OpenROAD flow
      - met
    * - wake_up_fast
-     - 2.4293 us
+     - 2.4047 us
      - at most 1.5
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - missed (stretch)
    * - bp_noise
-     - 1054.9 uV
+     - 1076.6 uV
      - at most 150
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - missed (stretch)
    * - bp_offset
-     - -31.356 mV
+     - -29.636 mV
      - at least -50, at most 50
-     - tt_027C_1v80 sample 7
+     - tt_027C_1v80 sample 27
      - transistors, FDCCII extracted
      - met
    * - lp_offset
-     - -47.767 mV
+     - -26.004 mV
      - at least -50, at most 50
-     - tt_027C_1v80 sample 29
+     - tt_027C_1v80 sample 26
      - transistors, FDCCII extracted
      - met
    * - lp_thd_mismatch
-     - -48.921 dBc
+     - -66.476 dBc
      - at most -46
-     - tt_027C_1v80 sample 22
+     - tt_027C_1v80 sample 26
      - transistors, FDCCII extracted
      - met
    * - bp_offset_corners
-     - -9.001 mV
+     - 11.335 mV
      - at least -50, at most 50
-     - tt_027C_1v80
+     - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - lp_offset_corners
-     - -24.759 mV
+     - -13.831 mV
      - at least -50, at most 50
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - i_wake_mean
-     - 972.87 uA
+     - 933.72 uA
      - at most 1000
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - cal_loop_pm
-     - 61.148 deg
+     - 61.202 deg
      - at least 60
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - overload_recovery
-     - 1.9357 us
+     - 1.852 us
      - at most 3
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - z_gain_error
-     - 0.933 %
+     - 0.90229 %
      - at least -1, at most 1
      - ss_n40C_1v62
      - FDCCII alone, extracted
      - met
 
-The row lp_thd is missed at ss_n40C_1v62 (-38.5 dBc against -46 dBc), where
-the unit tails of the pairs that follow LP run out of drain-source voltage at
-the low side of a 200 mVpp swing; it stands in ``signoff/pending``. The
-stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed. The rows
-of ``signoff/mismatch/mismatch.toml`` were run only in part: a ``make
-mismatch`` on commit b562011 was stopped for time after the wake-up samples,
-whose logs give a wake-up of 1.92 us to 2.55 us and ready 400 ns to 1031 ns
-after both outputs settled in all 30 samples. The peak at every code and the
-trimmed tone over the samples were not run.
+The stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed.
+The rows of ``signoff/mismatch/mismatch.toml`` were run only in part and stand
+in ``signoff/pending``. The band-pass peak at every code gave -0.44 dB to
++0.27 dB over the first 16 of the 30 samples (commit 0436744, stopped for
+time). The wake-up logs of all 30 samples on commit 979bea3 give 2.02 us to
+2.66 us with ready at least 293 ns after both outputs settled. The trimmed
+tone over the samples was not run.
 
 Curves
 ------
 
-The curves are drawn by ``scripts/datasheet_plots.py`` from the decks of the
-same sign-off run, each re-run with its data written out: the ac deck at the
-three corners and at every code, and the wake and thd decks at
-tt_027C_1v80. They come from the transistors with the FDCCII extracted.
+The curves were drawn by ``scripts/datasheet_plots.py`` from the decks of
+the CI run of commit b562011, each re-run with its data written out: the ac
+deck at the three corners and at every code, and the wake and thd decks at
+tt_027C_1v80. They come from the transistors with the FDCCII extracted. They
+date from before the input of cell A moved to Y3, the pair tails moved to
+NBT and C1, C2 and XR3D were resized, and were not drawn again for this
+release, so the tables above take precedence over them.
 
 .. image:: response.png
    :alt: band-pass and low-pass responses at three corners

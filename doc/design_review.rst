@@ -255,10 +255,14 @@ and the locked limits it includes). Figures are from the schematic.
      - With VIN on Y3, the band-pass peak at VBP is the ratio of the
        transconductances of the Y3/XP and Y4/XN pairs, where VIN on Y1 and
        Y4 made it exactly 1. A 1 % ratio error costs 0.086 dB.
-     - Not changed, because the old mapping misses LP THD. The two pairs and
-       their resistors are drawn side by side.
-     - Row bp_peak_gain at every corner and code, and row
-       bp_peak_gain_mismatch over the samples (``make mismatch``).
+     - The mapping stays, because the old one misses LP THD. Ten samples of
+       the mismatch run then gave -0.61 dB at the worst code, so XR3D is 4 %
+       longer and centres the peak over the codes (design failure "Band-pass
+       peak of -0.607 dB over the mismatch run").
+     - Row bp_peak_gain at every corner and code (-0.30 dB to +0.24 dB in
+       the CI run of commit 0436744), and row bp_peak_gain_mismatch over the
+       samples (``make mismatch``; 16 of the 30 samples ran, -0.44 dB to
+       +0.27 dB, and the rest were not run).
    * - T2
      - serious
      - With VIN on Y3, the pairs of A carry the whole BP signal at f0, which

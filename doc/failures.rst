@@ -479,3 +479,21 @@ Fix: C1 and C2 are 1.1 % smaller in area (41.87 um and 43.20 um square). The
 trim bench now ends at 977.1 kHz at ss_n40C_1v62 (code 0), 984.8 kHz at
 tt_027C_1v80 (code 6) and 987.4 kHz at ff_085C_1v98 (code 15), on the
 extraction.
+
+Band-pass peak of -0.607 dB over the mismatch run
+-------------------------------------------------
+
+With VIN on Y3 of cell A, the VBP peak is the ratio of the transconductances
+of the Y3/XP and Y4/XN pairs (design review T1). At tt_027C_1v80 the peak
+fell from -0.07 dB at code 0 to -0.49 dB at code 15 with no mismatch, and
+over the first ten samples of the mismatch run (``signoff sim`` of the ac
+bench of ``signoff/mismatch/mismatch.toml``, commit 979bea3, stopped after
+ten samples) the worst code gave -0.41 dB to -0.61 dB. Sample 5 missed the
+specification's -0.6 dB.
+
+Fix: the degeneration of the Y4/XN pair (XR3D) is 62.5 um long instead of
+60 um, so the X- gain of Y1 - Y2 is 3 % high and the VBP peak sits 0.25 dB
+higher at every code. The X- output of cell C does not use that gain (its Y1
+and Y2 sit at VCM), and that of cell B only feeds the IHP pin. The ac bench
+gives -0.24 dB to +0.23 dB over the 16 codes at tt_027C_1v80 on the
+extraction, with the response within 0.66 dB of its equations.

@@ -53,58 +53,57 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit b562011 on a fresh clone (`.ci/run`, 32.6
-minutes): `signoff run signoff/fdccii.toml` ended SIGNOFF PASS and
-`signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN, with the four
+Figures of the CI run of commit 0436744 on a fresh clone (`.ci/run`, 61
+minutes, the first half of it sharing the cores with a mismatch run): `signoff run signoff/fdccii.toml` ended SIGNOFF PASS and
+`signoff run signoff/rudder_quad.toml` ended SIGNOFF PASS, with the four
 planted faults caught. Every row of the whole filter ran on the extracted
 FDCCII (capacitance only); the bias, trim, precharge and control blocks are
 schematic. "worst figure" is the run nearest its limit (or furthest past it),
 "at" is its corner, and the mismatch rows take 30 fixed-seed samples at
-tt_027C_1v80. The row lp_thd is missed at ss_n40C_1v62 and stands in
-`signoff/pending` (design failure "LP THD of -38.5 dBc at ss_n40C_1v62"). Two
-stretch rows are missed and only noted by the run: wake_up_fast and bp_noise.
-Of the rows over the mismatch run in `signoff/mismatch/mismatch.toml`, a
-`make mismatch` on commit b562011 was stopped for time after the wake-up
-samples: their logs give a wake-up of 1.92 us to 2.55 us and ready 400 ns to
-1031 ns after both outputs settled, in all 30 samples (signoff gave no verdict
-on them). The peak at every code and the trimmed tone over the samples were not
-run. The datasheet is `doc/datasheet.rst`.
+tt_027C_1v80. Two stretch rows are missed and only noted by the run:
+wake_up_fast and bp_noise. The rows over the mismatch run in
+`signoff/mismatch/mismatch.toml` were run only in part and stand in
+`signoff/pending`: the band-pass peak at every code gave -0.44 dB to
++0.27 dB over the first 16 samples (commit 0436744, stopped for time), the
+wake-up logs of all 30 samples on commit 979bea3 give 2.02 us to 2.66 us with
+ready at least 293 ns after both outputs settled, and the trimmed tone over
+the samples was not run. The datasheet is `doc/datasheet.rst`.
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
-| f0_trimmed | 980.77 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 980.77 to 992.07 (3 runs) | met |
-| f0_drift | 951.21 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 951.21 to 1020.2 (12 runs) | met |
-| bp_peak_gain | -0.56254 dB | at least -0.6, at most 0.6 | ss_n40C_1v62 | -0.56254 to 0.036291 (48 runs) | met |
-| wake_up | 2.4293 us | at most 3 | ss_n40C_1v62 | 2.2601 to 2.4293 (3 runs) | met |
-| x_iq_corners | 2.9106 % | at most 25 | ff_085C_1v98 | 0.073682 to 2.9106 (3 runs) | met |
-| x_iq_mismatch | 20.857 % | at most 25 | tt_027C_1v80 sample 25 | 5.0277 to 20.857 (30 runs) | met |
-| lp_thd | -38.533 dBc | at most -46 | ss_n40C_1v62 | -71.121 to -38.533 (3 runs) | missed (pending) |
-| i_active | 976.42 uA | at most 1000 | tt_027C_1v80 |  | met |
-| i_powerdown | 0.16894 uA | at most 1 | ff_085C_1v98 |  | met |
+| f0_trimmed | 976.24 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 976.24 to 1012 (3 runs) | met |
+| f0_drift | 944.15 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 944.15 to 1040.6 (12 runs) | met |
+| bp_peak_gain | -0.29633 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.29633 to 0.24407 (48 runs) | met |
+| wake_up | 2.4047 us | at most 3 | ff_085C_1v98 | 2.2525 to 2.4047 (3 runs) | met |
+| x_iq_corners | 2.8575 % | at most 25 | ff_085C_1v98 | 0.16407 to 2.8575 (3 runs) | met |
+| x_iq_mismatch | 23.115 % | at most 25 | tt_027C_1v80 sample 21 | 4.5659 to 23.115 (30 runs) | met |
+| lp_thd | -51.115 dBc | at most -46 | ss_n40C_1v62 | -77.632 to -51.115 (3 runs) | met |
+| i_active | 978.4 uA | at most 1000 | tt_027C_1v80 |  | met |
+| i_powerdown | 0.16897 uA | at most 1 | ff_085C_1v98 |  | met |
 | ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.324 to 94.325 (3 runs) | met |
-| ready_after_settle | 518.36 ns | at least 0 | ss_n40C_1v62 | 518.36 to 687.52 (3 runs) | met |
-| response_typ | 0.47386 dB | at most 1 | tt_027C_1v80 |  | met |
-| tone_bp | -0.5307 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.5307 to -0.1239 (3 runs) | met |
-| x_loop_pm | 61.138 deg | at least 60 | ff_085C_1v98 | 61.138 to 77.441 (3 runs) | met |
-| bias_loop_pm | 63.15 deg | at least 60 | ff_085C_1v98 | 63.15 to 81.595 (3 runs) | met |
-| bias_startup | 1.7279 us | at most 5 | ss_n40C_1v62 | 1.056 to 1.7279 (3 runs) | met |
-| model_f0 | 0.84091 % | at least -3, at most 3 | ff_085C_1v98 | 0.53332 to 0.84091 (3 runs) | met |
+| ready_after_settle | 542.9 ns | at least 0 | ff_085C_1v98 | 542.9 to 695.16 (3 runs) | met |
+| response_typ | 0.66397 dB | at most 1 | tt_027C_1v80 |  | met |
+| tone_bp | -0.2854 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2854 to 0.159 (3 runs) | met |
+| x_loop_pm | 61.385 deg | at least 60 | ff_085C_1v98 | 61.385 to 77.163 (3 runs) | met |
+| bias_loop_pm | 63.978 deg | at least 60 | ff_085C_1v98 | 63.978 to 81.297 (3 runs) | met |
+| bias_startup | 1.6211 us | at most 5 | ss_n40C_1v62 | 1.0535 to 1.6211 (3 runs) | met |
+| model_f0 | 1.9546 % | at least -3, at most 3 | ss_n40C_1v62 | 1.6826 to 1.9546 (3 runs) | met |
 | seq_bench | 0  | at most 0 | tt_027C_1v80 |  | met |
 | seq_reset | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_violations | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_setup_slack | 23.08 ns | at least 0 | tt_027C_1v80 |  | met |
 | flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 |  | met |
-| wake_up_fast | 2.4293 us | at most 1.5 | ss_n40C_1v62 | 2.2601 to 2.4293 (3 runs) | missed (stretch) |
-| bp_noise | 1054.9 uV | at most 150 | ff_085C_1v98 | 912.69 to 1054.9 (3 runs) | missed (stretch) |
-| bp_offset | -31.356 mV | at least -50, at most 50 | tt_027C_1v80 sample 7 | -31.356 to 20.37 (30 runs) | met |
-| lp_offset | -47.767 mV | at least -50, at most 50 | tt_027C_1v80 sample 29 | -47.767 to 14.294 (30 runs) | met |
-| lp_thd_mismatch | -48.921 dBc | at most -46 | tt_027C_1v80 sample 22 | -71.637 to -48.921 (30 runs) | met |
-| bp_offset_corners | -9.001 mV | at least -50, at most 50 | tt_027C_1v80 | -9.001 to 3.0522 (3 runs) | met |
-| lp_offset_corners | -24.759 mV | at least -50, at most 50 | ff_085C_1v98 | -24.759 to -13.234 (3 runs) | met |
-| i_wake_mean | 972.87 uA | at most 1000 | tt_027C_1v80 |  | met |
-| cal_loop_pm | 61.148 deg | at least 60 | ss_n40C_1v62 | 61.148 to 64.031 (3 runs) | met |
-| overload_recovery | 1.9357 us | at most 3 | ss_n40C_1v62 | 1.4345 to 1.9357 (3 runs) | met |
-| z_gain_error (signoff/fdccii.toml) | 0.933 % | at least -1, at most 1 | ss_n40C_1v62 | 0.82 to 0.93 (6 runs) | met |
+| wake_up_fast | 2.4047 us | at most 1.5 | ff_085C_1v98 | 2.2525 to 2.4047 (3 runs) | missed (stretch) |
+| bp_noise | 1076.6 uV | at most 150 | ff_085C_1v98 | 935.96 to 1076.6 (3 runs) | missed (stretch) |
+| bp_offset | -29.636 mV | at least -50, at most 50 | tt_027C_1v80 sample 27 | -29.636 to 27.19 (30 runs) | met |
+| lp_offset | -26.004 mV | at least -50, at most 50 | tt_027C_1v80 sample 26 | -26.004 to 17.97 (30 runs) | met |
+| lp_thd_mismatch | -66.476 dBc | at most -46 | tt_027C_1v80 sample 26 | -77.452 to -66.476 (30 runs) | met |
+| bp_offset_corners | 11.335 mV | at least -50, at most 50 | ss_n40C_1v62 | 2.2388 to 11.335 (3 runs) | met |
+| lp_offset_corners | -13.831 mV | at least -50, at most 50 | ff_085C_1v98 | -13.831 to 2.9472 (3 runs) | met |
+| i_wake_mean | 933.72 uA | at most 1000 | tt_027C_1v80 |  | met |
+| cal_loop_pm | 61.202 deg | at least 60 | ss_n40C_1v62 | 61.202 to 64.058 (3 runs) | met |
+| overload_recovery | 1.852 us | at most 3 | ss_n40C_1v62 | 1.2869 to 1.852 (3 runs) | met |
+| z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
 
 ## Set-up
 
@@ -123,9 +122,12 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone with an
-empty HOME it took 32 minutes 39 seconds on this 8-core machine (2026-12-25,
-commit b562011, verdicts SIGNOFF PASS for the FDCCII and SIGNOFF OPEN for the
-whole filter), a little over the 30 minutes that CI aims at. Longer sweeps are
+empty HOME it took 60 minutes 56 seconds on this 8-core machine (2026-12-25,
+commit 0436744, verdicts SIGNOFF PASS for the FDCCII and for the whole
+filter). For its first half a mismatch run outside CI shared the cores, so CI
+alone takes less; the last CI run with the machine to itself, on commit
+b562011, took 32 minutes 39 seconds, a little over the 30 minutes that CI
+aims at. Longer sweeps are
 make targets outside CI: `make mismatch` (the rows over the mismatch run that
 repeat the wake-up or the trim search), `make crossings` (the shortest bench
 of each block at the crossings of the ranges, `doc/crossings.rst`) and
@@ -135,8 +137,10 @@ datasheet's curves from a sign-off run's decks; it needs matplotlib, which CI
 does not install.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then
-the run ends SIGNOFF OPEN, and `signoff/pending` lists every figure that is not
-met and every part that is not built yet, with its reason.
+the run ends SIGNOFF OPEN. `signoff/pending` lists every figure that is not
+met and every part that is not built yet, with its reason; it now holds the
+mismatch rows of `signoff/mismatch/mismatch.toml`, which run outside CI and
+were not run in full.
 
 ## Documents
 
