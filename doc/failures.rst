@@ -391,8 +391,10 @@ tails of each cell move to a line of their own, NBT, made in ``bias`` by a
 half unit at 5 uA and boosted like NB. Its ripple is common to every tail,
 and each node A has two tails below it and two mirrored above it, so the
 ripple cancels there. Either change alone gave -45.5 dBc (cell A) or
--44.4 dBc (NBT) on the schematic. Both together give -51.7 dBc, and -47.3 dBc
-on the extraction, whose remaining loss is the next note. At 1 MHz and
+-44.4 dBc (NBT) on the schematic (scratch decks). Both together gave
+-51.7 dBc on the schematic and -47.3 dBc on the extraction (``signoff sim``
+of the thd bench on the working tree, before the finger counts of the next
+note), whose remaining loss is the next note. At 1 MHz and
 100 mV the VBP second harmonic fell from 0.78 mV to 0.31 mV (same scratch
 decks, schematic).
 
@@ -459,15 +461,15 @@ less and the drawn PMOS unit up to 5 % more, so the PMOS load of node A
 
 Fix: every transistor of ``fdccii`` carries the finger count that the layout
 draws (nf), and ``layout/fdccii.py`` stops if the two differ. The units of
-``bias`` and ``pchg`` carry nf=2. The follower offsets of the extracted
-filter are now 1.4 mV at tt_027C_1v80 and 5.7 mV at ss_n40C_1v62, and the
-thd bench gives -51.1 dBc at ss_n40C_1v62 on the extraction.
-
+``bias`` and ``pchg`` carry nf=2. In the CI run of commit 0436744 the
+follower offsets of the extracted filter are 1.4 mV at tt_027C_1v80 and
+5.7 mV at ss_n40C_1v62 (iq bench), and lp_thd is -51.1 dBc at ss_n40C_1v62.
 
 Trimmed f0 of 967.8 kHz at ss_n40C_1v62
 ---------------------------------------
 
-The first sign-off run after the two notes above gave f0_trimmed of
+A ``signoff run`` of the working tree after the two notes above gave
+f0_trimmed of
 967.8 kHz at ss_n40C_1v62 (limit 970 kHz). The search ends at code 0 there,
 the end of the string, and the changes had lowered f0 at every code by about
 1 % (937.2 kHz to 927.3 kHz at code 8, tt_027C_1v80, schematic). Moving cell
@@ -475,10 +477,10 @@ A's input accounts for 0.2 % of it and the finger counts of ``bias`` and
 ``pchg`` for less than 0.1 %; the rest came with the tails on NBT and was not
 traced further.
 
-Fix: C1 and C2 are 1.1 % smaller in area (41.87 um and 43.20 um square). The
-trim bench now ends at 977.1 kHz at ss_n40C_1v62 (code 0), 984.8 kHz at
-tt_027C_1v80 (code 6) and 987.4 kHz at ff_085C_1v98 (code 15), on the
-extraction.
+Fix: C1 and C2 are 1.1 % smaller in area (41.87 um and 43.20 um square). In
+the CI run of commit 0436744 the search ends at 976.2 kHz at ss_n40C_1v62
+(code 0), 984.1 kHz at tt_027C_1v80 (code 6) and 1012.0 kHz at
+ff_085C_1v98 (code 14), on the extraction.
 
 Band-pass peak of -0.607 dB over the mismatch run
 -------------------------------------------------
@@ -486,14 +488,16 @@ Band-pass peak of -0.607 dB over the mismatch run
 With VIN on Y3 of cell A, the VBP peak is the ratio of the transconductances
 of the Y3/XP and Y4/XN pairs (design review T1). At tt_027C_1v80 the peak
 fell from -0.07 dB at code 0 to -0.49 dB at code 15 with no mismatch, and
-over the first ten samples of the mismatch run (``signoff sim`` of the ac
-bench of ``signoff/mismatch/mismatch.toml``, commit 979bea3, stopped after
-ten samples) the worst code gave -0.41 dB to -0.61 dB. Sample 5 missed the
+over the first ten samples of the mismatch run (the ac samples of a
+``make mismatch`` on the design of commit 979bea3, stopped after ten
+samples) the worst code gave -0.41 dB to -0.61 dB. Sample 5 missed the
 specification's -0.6 dB.
 
 Fix: the degeneration of the Y4/XN pair (XR3D) is 62.5 um long instead of
 60 um, so the X- gain of Y1 - Y2 is 3 % high and the VBP peak sits 0.25 dB
 higher at every code. The X- output of cell C does not use that gain (its Y1
-and Y2 sit at VCM), and that of cell B only feeds the IHP pin. The ac bench
-gives -0.24 dB to +0.23 dB over the 16 codes at tt_027C_1v80 on the
-extraction, with the response within 0.66 dB of its equations.
+and Y2 sit at VCM), and that of cell B only feeds the IHP pin. In the CI run
+of commit 0436744, bp_peak_gain is -0.30 dB to +0.24 dB over every code and
+corner on the extraction, and 16 samples of the mismatch run gave -0.44 dB
+to +0.27 dB (``signoff sim`` of the ac bench of
+``signoff/mismatch/mismatch.toml``, stopped for time).
