@@ -46,7 +46,7 @@ signoff-run: build
 # Print the open items
 pending:
 	@echo "open items in signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none: the file is empty"; fi
 
 test: build pytest signoff-run pending
 

@@ -50,12 +50,13 @@ supply::
 Results
 -------
 
-The runs below were made on the design of commit 979bea3, with the input of
-cell A on Y3, the pair tails on NBT and the finger counts as drawn. Every row
-held at every crossing. An earlier run, on commit 817f9c6, had missed
-x_loop_pm at ss_n40C_1v62_rclow with 30.8 degrees in the X loop of cell A;
-that was mended (design failure "X-loop margin of 30.8 degrees at ss
-transistors with low passives") and gives 71.4 degrees here.
+The runs below were made on commit 0523cdc, whose circuits are those of
+commit 0436744 (the input of cell A on Y3, the pair tails on NBT, the finger
+counts as drawn and XR3D 62.5 um long). Every row held at every crossing.
+An earlier run, on commit 817f9c6, had missed x_loop_pm at
+ss_n40C_1v62_rclow with 30.8 degrees in the X loop of cell A; that was
+mended (design failure "X-loop margin of 30.8 degrees at ss transistors
+with low passives") and gives 71.6 degrees here.
 
 .. list-table::
    :header-rows: 1
@@ -68,58 +69,58 @@ transistors with low passives") and gives 71.4 degrees here.
      - ff_085C_1v98_rchigh
    * - bp_peak_gain
      - -0.6 to 0.6 dB
-     - -0.3192
-     - -0.4143
-     - -0.4418
-     - -0.3047
+     - 0.3681
+     - 0.3249
+     - 0.2474
+     - 0.4025
    * - bp_offset
      - -50 to 50 mV
-     - -2.788
-     - 11.16
-     - 1.783
-     - 13.66
+     - -2.864
+     - 11.45
+     - 1.851
+     - 14.07
    * - lp_offset
      - -50 to 50 mV
-     - -15.62
-     - -0.8802
-     - 2.011
-     - -12.28
+     - -15.72
+     - -0.5949
+     - 2.084
+     - -11.98
    * - x_iq_corners
      - at most 25 %
-     - 0.9566
-     - 1.297
+     - 0.9565
+     - 1.3
      - 3.784
-     - 5.729
+     - 5.733
    * - x_loop_pm
      - at least 60 deg
-     - 81.97
-     - 67.67
-     - 71.36
-     - 79.31
+     - 82.18
+     - 67.9
+     - 71.62
+     - 79.47
    * - bias_loop_pm
      - at least 60 deg
      - 91.93
-     - 77.43
+     - 77.42
      - 77.88
-     - 94.58
+     - 94.56
    * - bias_startup
      - at most 5 us
+     - 1.101
      - 1.097
-     - 1.097
-     - 1.139
+     - 1.146
      - 1.096
    * - wake_up
      - at most 3 us
-     - 2.311
-     - 2.164
-     - 1.664
-     - 2.759
+     - 2.315
+     - 2.167
+     - 1.667
+     - 2.758
    * - ready_after_settle
      - at least 0 ns
-     - 636.4
-     - 783.3
-     - 1283
-     - 189.1
+     - 632.4
+     - 781
+     - 1280
+     - 189.4
    * - i_powerdown
      - at most 1 uA
      - 0.0006916
@@ -130,4 +131,3 @@ transistors with low passives") and gives 71.4 degrees here.
 The band-pass peak is the worst of the 16 trim codes. Wake-up at
 ff_085C_1v98_rchigh, 2.76 us with ready 189 ns after the outputs settle, is
 the closest to its limit.
-

@@ -129,8 +129,9 @@ temperature.
 Results
 -------
 
-Every figure below is from the CI run of commit 0436744 on a fresh clone
-(``signoff run`` of ``signoff/rudder_quad.toml`` and ``signoff/fdccii.toml``).
+Every figure below but the last four rows is from the CI run of commit
+0436744 on a fresh clone (``signoff run`` of ``signoff/rudder_quad.toml``
+and ``signoff/fdccii.toml``); the last four come from ``make mismatch``.
 The rows of the whole filter ran on the transistors with the FDCCII extracted
 (capacitance only) and every other block schematic. The mismatch rows take 30
 fixed-seed samples at tt_027C_1v80.
@@ -342,25 +343,58 @@ fixed-seed samples at tt_027C_1v80.
      - ss_n40C_1v62
      - FDCCII alone, extracted
      - met
+   * - wake_up_mismatch
+     - 2.6213 us
+     - at most 3
+     - tt_027C_1v80 sample 7
+     - transistors, FDCCII extracted (make mismatch)
+     - met
+   * - ready_after_settle_mismatch
+     - 326.36 ns
+     - at least 0
+     - tt_027C_1v80 sample 7
+     - transistors, FDCCII extracted (make mismatch)
+     - met
+   * - bp_peak_gain_mismatch
+     - -0.44065 dB
+     - at least -0.6, at most 0.6
+     - tt_027C_1v80 sample 9
+     - transistors, FDCCII extracted (make mismatch)
+     - met
+   * - tone_bp_mismatch
+     - -0.1996 dB
+     - at least -1.5, at most 1.5
+     - tt_027C_1v80 sample 9
+     - transistors, FDCCII extracted (make mismatch)
+     - met
 
-The stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed.
-The rows of ``signoff/mismatch/mismatch.toml`` were run only in part and stand
-in ``signoff/pending``. The band-pass peak at every code gave -0.44 dB to
-+0.27 dB over the first 16 of the 30 samples (commit 0436744, stopped for
-time). The wake-up logs of all 30 samples on commit 979bea3 give 2.02 us to
-2.66 us with ready at least 293 ns after both outputs settled. The trimmed
-tone over the samples was not run.
+The stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed;
+they gate nothing. The sequencer releases the outputs at cycle 60 of the
+32 MHz clock, 1.875 us after enable, to give the offset store its settling
+time (design review, finding P6), so the wake-up cannot come under 1.5 us
+with this sequence. The noise bench gives 936 uV to 1077 uV at the three
+corners; the design review's noise budget (finding R10) put the Z copies
+alone at about 280 uV, and no change to reach 150 uV was made.
+The last four rows are those of ``signoff/mismatch/mismatch.toml``, which
+repeat the wake-up or the trim search in each sample and so run outside CI
+(``make mismatch``). Their figures come from a whole run on commit 0523cdc,
+whose circuits are those of 0436744, which ended SIGNOFF PASS: the wake-up
+and ready over 30 samples, the band-pass peak at all 16 codes in each of 30
+samples, and the trimmed tone over the first 10 samples. In those 10
+samples the trim search picked code 5 or 6 and the band-pass f0 at the
+picked code was 986.1 kHz to 1012.1 kHz (read from the logs of the run; no
+row of the run judges it). ``signoff/pending`` is empty.
 
 Curves
 ------
 
 The curves were drawn by ``scripts/datasheet_plots.py`` from the decks of
-the CI run of commit b562011, each re-run with its data written out: the ac
+the CI run of commit 0436744, each re-run with its data written out: the ac
 deck at the three corners and at every code, and the wake and thd decks at
-tt_027C_1v80. They come from the transistors with the FDCCII extracted. They
-date from before the input of cell A moved to Y3, the pair tails moved to
-NBT and C1, C2 and XR3D were resized, and were not drawn again for this
-release, so the tables above take precedence over them.
+tt_027C_1v80. They come from the transistors with the FDCCII extracted.
+The layout picture is drawn by ``layout/picture.py`` from the GDS that
+``make build`` draws on commit 0523cdc, whose layout script is that of
+0436744.
 
 .. image:: response.png
    :alt: band-pass and low-pass responses at three corners

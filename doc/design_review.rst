@@ -148,7 +148,8 @@ and the locked limits it includes). Figures are from the schematic.
      - Smaller tap switches in ``design/rtrim.sp``; the ac bench prints the
        peak at every code.
      - Row bp_peak_gain (16 codes at every corner) and bp_peak_gain_mismatch
-       (``make mismatch``).
+       (``make mismatch``, 30 samples at 16 codes: -0.44 dB to +0.30 dB,
+       SIGNOFF PASS on commit 0523cdc).
    * - B3
      - moderate
      - With no mismatch the LP offset was 28.6 mV at ss_n40C_1v62 and
@@ -221,9 +222,9 @@ and the locked limits it includes). Figures are from the schematic.
      - The settling budget is thin and the stretch row of 1.5 us is lost.
      - Release at cycle 60 instead of 48.
      - Rows wake_up and ready_after_settle at every corner, the crossings
-       table, and the wake-up rows over the samples (``make mismatch``; the
-       logs of the 30 samples on commit b562011 give 1.92 us to 2.55 us and
-       at least 400 ns of ready margin). The stretch row wake_up_fast is
+       table, and the wake-up rows over the samples (``make mismatch`` on
+       commit 0523cdc, SIGNOFF PASS: 1.72 us to 2.62 us over 30 samples and
+       at least 326 ns of ready margin). The stretch row wake_up_fast is
        missed and noted by the run.
    * - P7
      - serious
@@ -261,8 +262,8 @@ and the locked limits it includes). Figures are from the schematic.
        peak of -0.607 dB over the mismatch run").
      - Row bp_peak_gain at every corner and code (-0.30 dB to +0.24 dB in
        the CI run of commit 0436744), and row bp_peak_gain_mismatch over the
-       samples (``make mismatch``; 16 of the 30 samples ran, -0.44 dB to
-       +0.27 dB, and the rest were not run).
+       samples (``make mismatch`` on commit 0523cdc, circuits as in 0436744:
+       -0.44 dB to +0.30 dB over 30 samples at 16 codes, SIGNOFF PASS).
    * - T2
      - serious
      - With VIN on Y3, the pairs of A carry the whole BP signal at f0, which

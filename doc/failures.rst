@@ -498,6 +498,6 @@ Fix: the degeneration of the Y4/XN pair (XR3D) is 62.5 um long instead of
 higher at every code. The X- output of cell C does not use that gain (its Y1
 and Y2 sit at VCM), and that of cell B only feeds the IHP pin. In the CI run
 of commit 0436744, bp_peak_gain is -0.30 dB to +0.24 dB over every code and
-corner on the extraction, and 16 samples of the mismatch run gave -0.44 dB
-to +0.27 dB (``signoff sim`` of the ac bench of
-``signoff/mismatch/mismatch.toml``, stopped for time).
+corner on the extraction. A whole ``make mismatch`` on commit 0523cdc
+(circuits as in 0436744) gave -0.44 dB to +0.30 dB over all 30 samples at
+the 16 codes, and ended SIGNOFF PASS.

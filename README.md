@@ -61,13 +61,13 @@ FDCCII (capacitance only); the bias, trim, precharge and control blocks are
 schematic. "worst figure" is the run nearest its limit (or furthest past it),
 "at" is its corner, and the mismatch rows take 30 fixed-seed samples at
 tt_027C_1v80. Two stretch rows are missed and only noted by the run:
-wake_up_fast and bp_noise. The rows over the mismatch run in
-`signoff/mismatch/mismatch.toml` were run only in part and stand in
-`signoff/pending`: the band-pass peak at every code gave -0.44 dB to
-+0.27 dB over the first 16 samples (commit 0436744, stopped for time), the
-wake-up logs of all 30 samples on commit 979bea3 give 2.02 us to 2.66 us with
-ready at least 293 ns after both outputs settled, and the trimmed tone over
-the samples was not run. The datasheet is `doc/datasheet.rst`.
+wake_up_fast and bp_noise. The four rows of
+`signoff/mismatch/mismatch.toml`, which repeat the wake-up or the trim
+search in each sample and so run outside CI, ended SIGNOFF PASS in a whole
+run of `make mismatch` on commit 0523cdc (circuits as in 0436744; FDCCII
+extracted, the other blocks schematic; 66 minutes on 8 cores, shared with
+the crossings run and the model records); they are the
+last four rows of the table. The datasheet is `doc/datasheet.rst`.
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
@@ -104,6 +104,10 @@ the samples was not run. The datasheet is `doc/datasheet.rst`.
 | cal_loop_pm | 61.202 deg | at least 60 | ss_n40C_1v62 | 61.202 to 64.058 (3 runs) | met |
 | overload_recovery | 1.852 us | at most 3 | ss_n40C_1v62 | 1.2869 to 1.852 (3 runs) | met |
 | z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
+| wake_up_mismatch (make mismatch) | 2.6213 us | at most 3 | tt_027C_1v80 sample 7 | 1.7157 to 2.6213 (30 runs) | met |
+| ready_after_settle_mismatch (make mismatch) | 326.36 ns | at least 0 | tt_027C_1v80 sample 7 | 326.36 to 1232 (30 runs) | met |
+| bp_peak_gain_mismatch (make mismatch) | -0.44065 dB | at least -0.6, at most 0.6 | tt_027C_1v80 sample 9 | -0.44065 to 0.30179 (30 runs, 16 codes each) | met |
+| tone_bp_mismatch (make mismatch) | -0.1996 dB | at least -1.5, at most 1.5 | tt_027C_1v80 sample 9 | -0.1996 to 0 (10 runs) | met |
 
 ## Set-up
 
@@ -138,9 +142,8 @@ does not install.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then
 the run ends SIGNOFF OPEN. `signoff/pending` lists every figure that is not
-met and every part that is not built yet, with its reason; it now holds the
-mismatch rows of `signoff/mismatch/mismatch.toml`, which run outside CI and
-were not run in full.
+met and every part that is not built yet, with its reason; it is empty now,
+and `make pending` says so.
 
 ## Documents
 

@@ -123,21 +123,36 @@ through the wake-up transient.
 
 ## Recorded f0 against the code
 
-The last record was made on the design as it stood before commit b562011
-(before the FDCCII's last margin fix), with `make -f model/Makefile f0-codes
-CORNERS=tt_027C_1v80` at typical and `python3 scripts/model.py --codes` on the
-parameter files of the model bench at ss_n40C_1v62 and ff_085C_1v98. It was
-not repeated on b562011. The figures are the model's band-pass f0 in kHz.
+The last record was made on commit 0523cdc, whose circuits are those of
+commit 0436744, with `make -f model/Makefile f0-codes` at the three corners.
+The model bench printed f0_err_pct = 1.68 %, 1.95 % and 1.93 % at code 8
+at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98. The figures are the
+model's band-pass f0 in kHz.
 
 | code | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
 |---|---|---|---|
-| 0 | 1242.4 | 1011.3 | 1560.8 |
-| 4 | 1066.2 | 868.8 | 1340.6 |
-| 6 | 995.7 | 811.6 | 1252.3 |
-| 8 | 933.9 | 761.5 | 1174.9 |
-| 12 | 830.8 | 677.9 | 1045.8 |
-| 15 | 767.2 | 626.3 | 966.1 |
+| 0 | 1249.7 | 1018.2 | 1570.8 |
+| 1 | 1200.2 | 978.1 | 1508.8 |
+| 2 | 1154.4 | 941.1 | 1451.6 |
+| 3 | 1112.0 | 906.8 | 1398.5 |
+| 4 | 1072.6 | 874.9 | 1349.3 |
+| 5 | 1035.9 | 845.2 | 1303.3 |
+| 6 | 1001.7 | 817.4 | 1260.5 |
+| 7 | 969.6 | 791.4 | 1220.3 |
+| 8 | 939.6 | 767.0 | 1182.6 |
+| 9 | 911.3 | 744.1 | 1147.2 |
+| 10 | 884.7 | 722.5 | 1113.9 |
+| 11 | 859.6 | 702.1 | 1082.4 |
+| 12 | 835.9 | 682.9 | 1052.7 |
+| 13 | 813.5 | 664.6 | 1024.6 |
+| 14 | 792.2 | 647.3 | 997.9 |
+| 15 | 772.0 | 630.9 | 972.6 |
 
-Q stays between 1.035 and 1.071 over every code and corner. The LP
-distortion against amplitude is not modelled, because the model has no
-distortion; it is not recorded.
+Q stays between 1.035 and 1.076 over every code and corner. At the code
+that the trim search picked in the CI run of commit 0436744, the
+transistor filter (FDCCII extracted) gave 984.1 kHz at tt_027C_1v80
+(code 6), 994.4 kHz at ss_n40C_1v62 (code 0) and 981.9 kHz at
+ff_085C_1v98 (code 14); the model is 1.79 %, 2.39 % and 1.63 % above them,
+inside the specification's 3 %. The model was not compared with the
+transistors at the other codes. The LP distortion against amplitude is not
+modelled, because the model has no distortion; it is not recorded.
