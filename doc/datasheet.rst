@@ -116,6 +116,37 @@ Wake-up sequence
 ``ready`` falls within three cycles of enable falling, and any low of enable
 restarts the sequence from cycle 0.
 
+Hold time of the offset stores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After release each offset store holds its correction on a 0.8 pF capacitor,
+which leakage discharges. The specification gives no receive window, and the
+rows judge the offsets only in the first 10 us. Two copies of the iq deck of
+the CI run of commit 0436744, run to 1 ms with no input (transistors, FDCCII
+extracted, no mismatch; scratch decks, not committed), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held gates, drop over 1 ms
+     - BP offset, 10 us to 1010 us
+     - LP offset, 10 us to 1010 us
+   * - tt_027C_1v80
+     - 0.69 mV and 0.61 mV
+     - 2.10 mV to 1.23 mV
+     - -10.46 mV to -8.64 mV
+   * - ff_085C_1v98
+     - 4.10 mV and 3.90 mV
+     - 10.98 mV to 6.08 mV
+     - -13.77 mV to -3.88 mV
+
+The drift was close to linear at ff_085C_1v98, about 5 mV/ms on BP and
+10 mV/ms on LP. Windows longer than 1 ms were not simulated. For a longer
+receive window, wake the filter again (a low of enable) before the outputs
+have drifted further than the application allows: the precharge then takes
+a new correction.
+
 Trim
 ----
 

@@ -182,7 +182,12 @@ and the locked limits it includes). Figures are from the schematic.
        ff_085C_1v98. The receive window is not given by the specification,
        and a hold of more than the iq bench's 10 us is not simulated.
      - The iq bench stops if an output moves by more than 0.2 mV over its
-       last 2 us, at every corner and sample.
+       last 2 us, at every corner and sample. Scratch copies of the iq deck
+       run to 1 ms (CI run of commit 0436744, no mismatch) gave a drift of
+       about 5 mV/ms on BP and 10 mV/ms on LP at ff_085C_1v98 and under
+       2 mV over the 1 ms at tt_027C_1v80; the datasheet gives the figures
+       and tells the user to wake the filter again for a longer window. No
+       row judges the hold.
    * - P2
      - serious
      - VH has no DC solution, so benches with an operating point start from
