@@ -162,7 +162,9 @@ Results
 
 Every figure below but the last four rows is from the CI run of commit
 0436744 on a fresh clone (``signoff run`` of ``signoff/rudder_quad.toml``
-and ``signoff/fdccii.toml``); the last four come from ``make mismatch``.
+and ``signoff/fdccii.toml``), and the CI run of commit 934cc02, whose
+circuits are the same, gave the same figures to the last digit; the last
+four come from ``make mismatch``.
 The rows of the whole filter ran on the transistors with the FDCCII extracted
 (capacitance only) and every other block schematic. The mismatch rows take 30
 fixed-seed samples at tt_027C_1v80.

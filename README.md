@@ -53,8 +53,10 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit 0436744 on a fresh clone (`.ci/run`, 61
-minutes, the first half of it sharing the cores with a mismatch run): `signoff run signoff/fdccii.toml` ended SIGNOFF PASS and
+Figures of the CI run of commit 934cc02 on a fresh clone (`.ci/run`, 36
+minutes; its figures are the same, to the last digit, as those of the CI run
+of commit 0436744, which has the same circuits): `signoff run
+signoff/fdccii.toml` ended SIGNOFF PASS and
 `signoff run signoff/rudder_quad.toml` ended SIGNOFF PASS, with the four
 planted faults caught. Every row of the whole filter ran on the extracted
 FDCCII (capacitance only); the bias, trim, precharge and control blocks are
@@ -126,12 +128,10 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone with an
-empty HOME it took 60 minutes 56 seconds on this 8-core machine (2026-12-25,
-commit 0436744, verdicts SIGNOFF PASS for the FDCCII and for the whole
-filter). For its first half a mismatch run outside CI shared the cores, so CI
-alone takes less; the last CI run with the machine to itself, on commit
-b562011, took 32 minutes 39 seconds, a little over the 30 minutes that CI
-aims at. Longer sweeps are
+empty HOME it took 35 minutes 44 seconds on this 8-core machine with nothing
+else running (2026-12-25, commit 934cc02, verdicts SIGNOFF PASS for the
+FDCCII and for the whole filter, and an empty pending list), a little over
+the 30 minutes that CI aims at. Longer sweeps are
 make targets outside CI: `make mismatch` (the rows over the mismatch run that
 repeat the wake-up or the trim search), `make crossings` (the shortest bench
 of each block at the crossings of the ranges, `doc/crossings.rst`) and
