@@ -46,6 +46,7 @@ signoff-run: build
 # Print the open items
 pending:
 	@echo "open items in signoff/pending:"
+	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none: the file is empty"; fi
 
 test: build pytest signoff-run pending
