@@ -58,6 +58,7 @@ mismatch: build
 # Run the shortest bench of each block at the crossings of the ranges (outside CI)
 CROSSINGS = ss_n40C_1v98 ff_085C_1v62 ss_n40C_1v62_rclow ff_085C_1v98_rchigh
 CROSSING_BENCHES = ac iq stab startup wake supply
+TRIM_CROSSINGS = ff_027C_1v80_rchigh ss_027C_1v80_rclow
 crossings: build
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -66,6 +67,12 @@ crossings: build
 	        --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.txt 2>&1 \
 	        || echo "$$bench at $$corner failed" >&2; \
 	done; done
+	@for corner in $(TRIM_CROSSINGS); do \
+	    echo "running trim at $$corner" >&2; \
+	    $(SIGNOFF) sim signoff/crossings/crossings.toml trim --corner $$corner --samples 0 \
+	        --out build/crossings/trim-$$corner > build/crossings/trim-$$corner.txt 2>&1 \
+	        || echo "trim at $$corner failed" >&2; \
+	done
 	@grep -h '^row' build/crossings/*.txt
 
 clean:

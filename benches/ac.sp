@@ -9,6 +9,7 @@ RUDDER-QUAD small-signal response
 .csparam ctot={ctot}
 .csparam code={code}
 .csparam vdd={vdd}
+.option klu
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
@@ -58,28 +59,47 @@ echo "bp_f0_khz = $&bp_f0_khz"
 echo "lp_dc_db = $&lp_dc_db"
 
 * band-pass peak at every code
-* The sweep runs on the code 8 path only, because trim.py and tone.py run
-* this deck at other codes and read nothing but bp_f0_khz.
+* The sweep runs on the code 8 path only, and model.py and the datasheet
+* plots cut it out to run the deck at one code. Code 8 keeps the peak of the
+* full sweep above. The other codes sweep the decade around 1 MHz on the
+* same dec 200 grid, so each peak is the grid point that the full range would
+* give, and a peak at either end of the decade fails the run. meas returns
+* the peak rounded to about seven digits, so the end test allows 1 mdB.
 if $&code = 8
+  set peak_code8 = "$&peak"
   foreach b3 0 1
     foreach b2 0 1
       foreach b1 0 1
         foreach b0 0 1
-          alter @v.xt.vt0[dc] = $b0 * $&vdd
-          alter @v.xt.vt1[dc] = $b1 * $&vdd
-          alter @v.xt.vt2[dc] = $b2 * $&vdd
-          alter @v.xt.vt3[dc] = $b3 * $&vdd
-          ac dec 200 10k 10meg
-          let hbp = vdb(vbp)-vdb(vin)
-          let peak = 1e3
-          meas ac peak max hbp
-          if peak > 100
-            echo "error: no band-pass peak at trim pins $b3$b2$b1$b0"
-            quit 1
-          end
           let trim_code = 8*$b3+4*$b2+2*$b1+$b0
-          echo "code $&trim_code"
-          echo "bp_peak_db = $&peak"
+          set trim_code = "$&trim_code"
+          if $trim_code = 8
+            echo "code 8"
+            echo "bp_peak_db = $peak_code8"
+          else
+            alter @v.xt.vt0[dc] = $b0 * $&vdd
+            alter @v.xt.vt1[dc] = $b1 * $&vdd
+            alter @v.xt.vt2[dc] = $b2 * $&vdd
+            alter @v.xt.vt3[dc] = $b3 * $&vdd
+            ac dec 200 316.227766017k 3.16227766017meg
+            let hbp = vdb(vbp)-vdb(vin)
+            let peak = 1e3
+            meas ac peak max hbp
+            if peak > 100
+              echo "error: no band-pass peak at trim pins $b3$b2$b1$b0"
+              quit 1
+            end
+            let last = length(hbp)-1
+            let low = hbp[0]
+            let high = hbp[last]
+            if peak - low < 1m or peak - high < 1m
+              echo "error: band-pass peak at the edge of the sweep at trim pins $b3$b2$b1$b0"
+              quit 1
+            end
+            echo "code $trim_code"
+            echo "bp_peak_db = $&peak"
+          end
+          destroy all
         end
       end
     end

@@ -14,6 +14,7 @@ RUDDER-QUAD X-stage quiescent current and output offset
 .param iqtyp=28.881
 .csparam iqtyp={iqtyp}
 .csparam t_release={ton+60*period}
+.option klu
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source

@@ -8,11 +8,13 @@ RUDDER-QUAD recovery from an input overload
 * burst, recovery band and offset
 * The burst starts 8 us after enable, well after ready, because at
 * ss_n40C_1v62 the outputs still move until about 5 us after enable. The band
-* of 2 mV is that of the wake-up row.
+* of 2 mV is that of the wake-up row. The run ends 8 us after the burst, so
+* a recovery of up to 5 us is timed, and a longer one fails on the check of
+* the last 3 us.
 .param tburst=9u
 .param cycles=5
 .param tend={tburst+cycles*1u}
-.param tstop={tend+15u}
+.param tstop={tend+8u}
 .param shift=5m
 .param band=2m
 

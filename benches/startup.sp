@@ -32,7 +32,7 @@ save v(en) v(xdut.pdb)
 
 * The operating point is taken with EN low, so the run starts from the
 * all-off state of power-down.
-tran 1n 13u 0 2n
+tran 1n 10u 0 2n
 
 * find the EN edge and check that PDB follows it
 let t_en = -1
@@ -71,7 +71,7 @@ let n = 0
 foreach name bias_ref bias_rep a_mpxp a_mnxp a_mpxn a_mnxn a_mnr a_sr b_mpxp b_mnxp b_mpxn b_mnxn b_mnr b_sr c_mpxp c_mnxp c_mpxn c_mnxn c_mnr c_sr
   let current = i_{$name}
   let final = -1
-  meas tran final avg current from=12u to=13u
+  meas tran final avg current from=9u to=10u
   if final < 1e-6
     echo "error: no final current in {$name}"
     quit 1

@@ -22,19 +22,22 @@ XLD vbp vlp ibp ihp vcm 0 out_loads
 .control
 set num_threads=1
 save vlp
-tran 5n 30u 0 5n
+tran 20n 20u 0 20n
 
-* harmonics 1 to 5 over the last two periods
+* harmonics 1 to 5 over the last period
+* One period from 10 us with 20 ns steps gives the THD of two periods with
+* 5 ns steps within 0.02 dB at ss_n40C_1v62. Do not start the window before
+* 10 us, because the tone's own start still shows in it.
 let w = 2*pi*100e3
-let span = 20e-6
+let span = 10e-6
 let harm = 1
 let a1 = 0
 let sumsq = 0
 while harm <= 5
   let vc = v(vlp)*cos(harm*w*time)
   let vs = v(vlp)*sin(harm*w*time)
-  meas tran ic integ vc from=10u to=30u
-  meas tran is integ vs from=10u to=30u
+  meas tran ic integ vc from=10u to=20u
+  meas tran is integ vs from=10u to=20u
   let amp = 2*sqrt(ic^2+is^2)/span
   if harm = 1
     let a1 = amp

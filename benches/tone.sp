@@ -4,6 +4,7 @@ RUDDER-QUAD 1 MHz tone after wake-up
 .include benches/seq_fixture.sp
 .param code=8
 .csparam half={vdd/2}
+.option klu
 
 VDD vdd 0 {vdd}
 XIB vdd ibias ibias_source
@@ -20,7 +21,7 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 .control
 set num_threads=1
 save vin vbp ready
-tran 1n 11u 0 2n
+tran 1n 9u 0 4n
 
 * ready must have risen before the tone
 let t_ready = -1
@@ -30,16 +31,18 @@ if t_ready < 0 or t_ready > 4u
   quit 1
 end
 
-* fundamental of input and band-pass output over four periods
+* fundamental of input and band-pass output over two periods
+* The envelope settles with 2Q/w0 = 0.32 us, so 3 us after the tone starts it
+* is within 0.01 dB.
 let w = 2*pi*1e6
 let inc = v(vin)*cos(w*time)
 let ins = v(vin)*sin(w*time)
 let bpc = v(vbp)*cos(w*time)
 let bps = v(vbp)*sin(w*time)
-meas tran in_c integ inc from=7u to=11u
-meas tran in_s integ ins from=7u to=11u
-meas tran bp_c integ bpc from=7u to=11u
-meas tran bp_s integ bps from=7u to=11u
+meas tran in_c integ inc from=7u to=9u
+meas tran in_s integ ins from=7u to=9u
+meas tran bp_c integ bpc from=7u to=9u
+meas tran bp_s integ bps from=7u to=9u
 let bp_gain_db = 20*log10(sqrt(bp_c^2+bp_s^2)/sqrt(in_c^2+in_s^2))
 echo "bp_gain_db = $&bp_gain_db"
 .endc

@@ -21,12 +21,14 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 .control
 set num_threads=1
 save enable ready vbp vlp i(vdd)
-tran 1n 13u 0 2n
+tran 1n 10u 0 2n
 
 * final values over the last microsecond
+* The stores leak, so the outputs still drift by up to 5 uV/us and the
+* window must not move much earlier than 9 us.
 meas tran t_enable when v(enable)=$&half rise=1
-meas tran bp_final avg v(vbp) from=12u to=13u
-meas tran lp_final avg v(vlp) from=12u to=13u
+meas tran bp_final avg v(vbp) from=9u to=10u
+meas tran lp_final avg v(vlp) from=9u to=10u
 let ebp = abs(v(vbp)-bp_final)
 let elp = abs(v(vlp)-lp_final)
 
@@ -37,8 +39,8 @@ let t_ready = -1
 meas tran t_bp when ebp=2m cross=last
 meas tran t_lp when elp=2m cross=last
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran ebp_late max ebp from=$&t_enable to=13u
-meas tran elp_late max elp from=$&t_enable to=13u
+meas tran ebp_late max ebp from=$&t_enable to=10u
+meas tran elp_late max elp from=$&t_enable to=10u
 if t_bp < t_enable and ebp_late < 2m
   let t_bp = t_enable
 end

@@ -37,6 +37,16 @@ schematic of every block, the FDCCII without wire estimates.
      - 85 C
      - 1.98 V
      - high
+   * - ff_027C_1v80_rchigh
+     - ff
+     - 27 C
+     - 1.8 V
+     - high
+   * - ss_027C_1v80_rclow
+     - ss
+     - 27 C
+     - 1.8 V
+     - low
 
 You can repeat the runs with::
 
@@ -131,3 +141,40 @@ with low passives") and gives 71.6 degrees here.
 The band-pass peak is the worst of the 16 trim codes. Wake-up at
 ff_085C_1v98_rchigh, 2.76 us with ready 189 ns after the outputs settle, is
 the closest to its limit.
+
+Trim at the crossings
+---------------------
+
+The trim search runs at 27 C and 1.8 V, so the two crossings at that point
+were added for the trim bench alone, with the row f0_trimmed (970 kHz to
+1030 kHz). You can repeat them with::
+
+   signoff sim signoff/crossings/crossings.toml trim --corner C --samples 0 --out build/crossings/trim-C
+
+Both runs pinned the code at an end of its range and still met the row.
+They used the schematic of every block, with the hold switches of
+``design/pchg.sp`` as lvt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Pinned
+     - f0 at the code
+     - f0 at the next code
+   * - ff_027C_1v80_rchigh
+     - 0
+     - yes
+     - 977.76 kHz
+     - 939.50 kHz (code 1)
+   * - ss_027C_1v80_rclow
+     - 15
+     - yes
+     - 1010.33 kHz
+     - 1036.24 kHz (code 14)
+
+The passives decide where the search ends: at code 7, f0 is 761.16 kHz
+with high passives and 1263.50 kHz with low passives. Note that the sign-off
+corners run the FDCCII extracted, so their f0 is not directly comparable
+with these schematic runs.

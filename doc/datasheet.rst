@@ -119,7 +119,7 @@ restarts the sequence from cycle 0.
 Hold time of the offset stores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After release each offset store holds its correction on a 0.8 pF capacitor,
+After release each offset store holds its correction on a 1.15 pF capacitor,
 which leakage discharges. The specification gives no receive window, and the
 rows judge the offsets only in the first 10 us. Two copies of the iq deck of
 the CI run of commit 0436744, run to 1 ms with no input (transistors, FDCCII
@@ -142,7 +142,9 @@ extracted, no mismatch; scratch decks, not committed), gave:
      - -13.77 mV to -3.88 mV
 
 The drift was close to linear at ff_085C_1v98, about 5 mV/ms on BP and
-10 mV/ms on LP. Windows longer than 1 ms were not simulated. For a longer
+10 mV/ms on LP. Windows longer than 1 ms were not simulated. These runs
+predate the present stores, whose hold switches are lvt with the amplifier
+output parked at VCM in hold, and they have not been repeated on them. For a longer
 receive window, wake the filter again (a low of enable) before the outputs
 have drifted further than the application allows: the precharge then takes
 a new correction.
@@ -152,10 +154,13 @@ Trim
 
 R1 and R2 are one tapped string each, R = 40 kOhm x (0.76 + 0.032 code) with
 its switch, on a common code, so the code moves f0 without moving Q. Search
-the code at 27 C and 1.8 V for each part: the project's search
-(``scripts/trim.py``) bisects on the band-pass f0 from the ac response, and
-ends at code 6 at tt, 0 at ss and 14 at ff. Hold the code over supply and
-temperature.
+the code at 27 C and 1.8 V for each part, and hold it over supply and
+temperature. The project's search (``scripts/trim.py``) takes the band-pass
+f0 from the ac response of ``benches/trim.sp``, with the offset stores
+calibrated at each code. It runs code 7, estimates the code from the R law,
+and then runs the codes either side of the estimate in one deck. It picks the
+code nearest 1 MHz, exactly as a search over every code would, and ends at
+code 6 at tt, 0 at ss and 14 at ff.
 
 Results
 -------

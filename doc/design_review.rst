@@ -289,3 +289,91 @@ and the locked limits it includes). Figures are from the schematic.
        30 uA of its boost copies.
      - Half units for the steady branch.
      - Rows i_active and i_wake_mean at tt_027C_1v80.
+   * - B6
+     - serious
+     - The mismatch run ran at tt_027C_1v80 only. Ten samples at
+       ss_n40C_1v62 gave a wake-up of up to 3.14 us, ready up to 195 ns
+       before both outputs had settled, a BP offset of up to 89 mV and an
+       LP THD of up to -36.3 dBc.
+     - The offset stores did not settle by release at ss (design failure
+       "Offset stores unsettled at release at ss_n40C_1v62"). The hold
+       switches are lvt with the amplifier output parked at VCM in hold,
+       and the sense tail carries 4 uA.
+     - Rows wake_up_mismatch_corners, ready_after_settle_mismatch_corners,
+       bp_offset_mismatch_corners and lp_offset_mismatch_corners (10 samples
+       at ss_n40C_1v62 and ff_085C_1v98), lp_thd_mismatch_slow (10 samples
+       at ss_n40C_1v62), and ``make mismatch`` at every corner.
+   * - B7
+     - serious
+     - CI took 50 min 40 s on an idle 8-core machine, 348 core-minutes.
+     - The trim search runs its codes in one deck, the long transients stop
+       once the figures are settled, and the XSPICE decks keep the default
+       truncation tolerance.
+     - The CI time in the README.
+   * - B8
+     - moderate
+     - The crossings ran no trim search at 27 C and 1.8 V.
+     - The trim bench runs at fast transistors with high passives and at slow
+       transistors with low passives.
+     - Row f0_trimmed of the crossings table (``make crossings``).
+
+Later work, not built yet
+-------------------------
+
+The plan for the second Q setting and the automatic trim search had a review
+of its own before any of it was built. Its findings stand in the plan, and
+none of the rows that will cover them exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - To be covered by
+   * - E1
+     - serious
+     - One comparator bit per decision finds only the boundary between two
+       codes, so a part can end 3.7 % off.
+     - The nearer code is chosen by magnitude.
+     - Row cal_f0 at every corner, a logic-bench case near a boundary.
+   * - E2
+     - serious
+     - VLP's own DC offset moves the null of the search by 5 % to 10 % of f0.
+     - The decision uses VLP(T/4) - VLP(3T/4) on two capacitors and an
+       auto-zeroed comparator.
+     - Row cal_f0 over the mismatch samples.
+   * - E3
+     - serious
+     - A CAL request during the precharge makes the store take the reference
+       current for Z error.
+     - CAL is taken only while ready is high, and QSEL changes wait for the
+       search.
+     - The logic bench, the offsets of the cal bench.
+   * - E4
+     - serious
+     - An idle R2 string on C.X+ costs 0.2 dB to 0.4 dB of band-pass peak, and
+       two R1 strings in series spread Q over the codes at Q = 2.
+     - A switch at the X end of every idle string, and one string of 2 R for
+       R1 at Q = 2.
+     - Rows bp_peak_gain, q2_q and q2_peak at every code.
+   * - E5
+     - serious
+     - A 200 mVpp square or a 200 mVpp tone at f0 at Q = 2 drives HP past the
+       input range at ss_n40C_1v62.
+     - The search runs at Q = 1 with a three-level reference of about
+       100 mVpp, and a Q = 2 swing row at f0.
+     - Rows q2_thd_f0 and cal_f0.
+   * - E6
+     - moderate
+     - A 64 us whole-filter search at three corners would double the CI time.
+     - The search is held to 32 us, with the full transistor search as a make
+       target if CI would pass 30 minutes.
+     - The CI time in the README.
+   * - E7
+     - moderate
+     - At Q = 2 the wake-up is 2.9 us to 3.8 us after the present release.
+     - Q = 2 has a READY count of its own and a wake-up row of 4 us.
+     - Rows q2_ready_after_settle and q2_wake.

@@ -501,3 +501,35 @@ of commit 0436744, bp_peak_gain is -0.30 dB to +0.24 dB over every code and
 corner on the extraction. A whole ``make mismatch`` on commit 0523cdc
 (circuits as in 0436744) gave -0.44 dB to +0.30 dB over all 30 samples at
 the 16 codes, and ended SIGNOFF PASS.
+
+Offset stores unsettled at release at ss_n40C_1v62
+--------------------------------------------------
+
+Ten mismatch samples at ss_n40C_1v62 left up to 1.09 uA of error current in
+a store at release (iq bench, ``cal_residual_b_ua``), a hold step of up to
+12.7 mV, which is the store still moving, and a BP offset of up to 67 mV. The
+wake-up reached 3.14 us and ready rose before both outputs had settled in
+three samples of ten. Three causes were found, one behind the other.
+
+The hold switch was a standard-threshold pair of 0.42/0.5 and each store's
+gate VH sits near 0.8 V. At ss, -40 C and 1.62 V that pair has a dead band in
+mid-rail, about 1.5 MOhm at 0.85 V and 12 MOhm at 0.95 V (a DC sweep of the
+pair alone), so the sense amplifier charged CH through megohms. The switches
+are now an lvt pair of 0.84/0.5 (at most about 80 kOhm from 0.45 V to 1.1 V
+at ss) with lvt dummies of half size. An lvt PMOS with VDD on its far side
+leaks about 20 nA at ff and 85 C, so a small lvt switch (XPK) parks the
+amplifier output at VCM whenever PR is low.
+
+With the switch mended, the sample with the largest Z error (6 uA) still
+moved at release. The boost leaves each node 0.1 V to 0.3 V from VCM, the
+amplifier then drives VH hard, and the sink, 4/1 over 15 kOhm, ran out of
+headroom under its cascode above about 12 uA (0.2 V across the resistor), so
+VH wound up to 1.43 V before it came back. The sink is now 8/1 over 7.5 kOhm,
+with its replica in the preset branch sized the same.
+
+The sense tail was 1 uA, which slews a 0.8 pF CH at only 1.25 V/us, and the
+gates of both stores move by up to 0.4 V after the boost. A 4 uA tail settled
+every sample but left the LP store 54.5 degrees of phase margin at ff
+(row cal_loop_pm asks 60). The tail is now 6 uA with 8.7 kOhm in each source
+of the sense pair, which holds its transconductance near 45 uS, and CH is
+1.15 pF.

@@ -265,6 +265,7 @@ NODE_BENCH = """\
 .include benches/fixture.sp
 .include benches/store_hold.sp
 .param code=8
+.option klu
 
 * whole filter held in precharge, offset stores frozen at their calibration
 VDD vdd 0 {vdd}
@@ -330,6 +331,7 @@ def node_capacitance(figures, freq=FREQ_TEST):
 
 CELL_BENCH = """\
 .include benches/fixture.sp
+.option klu
 
 * test cell on its own bias, both X outputs into 40 kOhm, both Z held at VCM
 VDD vdd 0 {vdd}
@@ -444,8 +446,9 @@ def transistor_params(env, root):
     probed = probe.insert_probes(Path(netlist).read_text(), STARTUP_PROBES, where=Path(netlist).name)[0]
     probed_path = Path(workdir) / "model_cells_probed.spice"
     probed_path.write_text(probed)
-    figures = spice.run("RUDDER-QUAD bias start-up", header, probed_path, spice.deck_body("benches/startup.sp", {}),
-                        workdir, "model_startup", ["t_start_us"], root)
+    body = ".option klu\n" + spice.deck_body("benches/startup.sp", {})
+    figures = spice.run("RUDDER-QUAD bias start-up", header, probed_path, body, workdir, "model_startup",
+                        ["t_start_us"], root)
     params["t_wake_us"] = figures["t_start_us"]
     return params
 

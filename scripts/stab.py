@@ -40,6 +40,22 @@ OUTPUTS = [f"{cell}_{tag}_{run}.txt" for cell in CELLS for tag, _d, _n in BREAKS
 OUTPUTS += [f"cal_{tag}_{run}.txt" for tag, _instance in STORES for run in "vi"]
 OUTPUTS += ["yp.txt", "yn.txt", "rx.txt"]
 
+# Every ac sweep solves the operating point again, and from scratch that
+# takes about 2000 Newton iterations with gmin stepping. A first run solves
+# it once and writes its node voltages, which the sweeps take as nodesets and
+# converge from in under ten iterations.
+OP_VOLTAGES = "op_voltages.txt"
+OUTPUTS += [OP_VOLTAGES]
+OP_CONTROL = """\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata %s all
+.endc
+""" % OP_VOLTAGES
+
 
 class StabError(Exception):
     pass
@@ -174,6 +190,32 @@ def read_wrdata(path, count):
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise StabError("frequencies do not rise in " + name)
     return freqs, vectors
+
+
+def nodesets(path):
+    """Return a .nodeset line for each node voltage in an operating-point wrdata file.
+
+    The file holds a line of vector names and a line of values. Branch
+    currents and nodes inside devices carry a '#' and are left out.
+    """
+    name = os.path.basename(path)
+    if not os.path.exists(path):
+        raise StabError("missing simulator output " + name)
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise StabError("garbled operating point in " + name)
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise StabError("garbled number in " + name)
+    if not all(math.isfinite(value) for value in values):
+        raise StabError("non-finite value in " + name)
+    result = [".nodeset v(%s)=%.10g" % (node, value)
+              for node, value in zip(lines[0], values) if "#" not in node]
+    if not result:
+        raise StabError("no node voltages in " + name)
+    return result
 
 
 def broken_loop(workdir, stem, label):
@@ -318,6 +360,7 @@ BENCH = """\
 .include design/rudder_quad.sp
 .include benches/fixture.sp
 .param code=8
+.option klu
 
 * whole filter in precharge, input at common mode
 * PRE is held high to open the biquad's own 1 MHz loop, which otherwise
@@ -412,11 +455,19 @@ def main():
     with open(broken, "w") as handle:
         handle.write(insert_store_breaks(insert_breaks(Path(env["SIGNOFF_NETLIST"]).read_text())))
 
-    # run every injection
-    log("running ngspice at corner %s" % os.environ.get("SIGNOFF_CORNER", "?"))
+    # solve the operating point once
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    log("solving the operating point at corner %s" % corner)
     header = Path(env["SIGNOFF_HEADER"]).read_text()
-    spice.run("FDCCII and offset-store loop stability", header, broken, BENCH + control(POINTS_PER_DECADE),
-              workdir, "stab", [], root)
+    spice.run("FDCCII and offset-store operating point", header, broken, BENCH + OP_CONTROL,
+              workdir, "stab_op", [], root)
+    guesses = nodesets(os.path.join(workdir, OP_VOLTAGES))
+    log("%d nodesets from the operating point" % len(guesses))
+
+    # run every injection from that operating point
+    log("running the injections at corner %s" % corner)
+    body = BENCH + "\n".join(guesses) + "\n" + control(POINTS_PER_DECADE)
+    spice.run("FDCCII and offset-store loop stability", header, broken, body, workdir, "stab", [], root)
 
     for name, value in figures(workdir).items():
         print("%s = %.6g" % (name, value))

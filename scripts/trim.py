@@ -1,6 +1,8 @@
 """Search the trim code for a band-pass f0 of 1 MHz, then hold it."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,57 +13,142 @@ TARGET_KHZ = 1000.0
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 CODES = range(16)
+DECK = "benches/trim.sp"
+
+# first code run, and the codes either side of the estimate run next
+PROBE = 7
+MARGIN = 0.5
 
 
-def choose_code(f0_of_code, target=TARGET_KHZ):
-    """Return (code, f0) nearest the target; f0 must fall as the code rises."""
-    cache = {}
+def law_code(code, f0, target=TARGET_KHZ):
+    """Return the code, not rounded, at which the R law moves f0 of this code onto the target."""
+    return (f0 * (0.76 + 0.032 * code) / target - 0.76) / 0.032
 
-    def f0(code):
-        if code not in cache:
-            cache[code] = f0_of_code(code)
-        return cache[code]
 
-    low, high = CODES[0], CODES[-1]
-    if not f0(low) > f0(high):
+def settled(table, target=TARGET_KHZ):
+    """Return the code nearest the target if the known codes settle it, else None."""
+    codes = sorted(table)
+    if any(table[high] >= table[low] for low, high in zip(codes, codes[1:])):
         raise ValueError("f0 does not fall with the code")
 
-    # bisect for the first code at or below the target
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f0(middle) > target:
-            low = middle
-        else:
-            high = middle
+    # a pinned end needs only its own f0
+    if CODES[0] in table and table[CODES[0]] <= target:
+        return CODES[0]
+    if CODES[-1] in table and table[CODES[-1]] > target:
+        return CODES[-1]
 
-    # pick the nearer of the two neighbours
-    if abs(f0(low) - target) <= abs(f0(high) - target):
-        return low, f0(low)
-    return high, f0(high)
+    # otherwise two neighbours on either side of the target
+    for low in codes:
+        high = low + 1
+        if high in table and table[low] > target >= table[high]:
+            return low if abs(table[low] - target) <= abs(table[high] - target) else high
+    return None
+
+
+def next_codes(table, target=TARGET_KHZ, margin=MARGIN):
+    """Return the codes to run next: those around the law's estimate, else the next one past the known."""
+    anchor = min(table, key=lambda code: abs(table[code] - target))
+    estimate = law_code(anchor, table[anchor], target)
+    first = min(max(math.floor(estimate - margin), CODES[0]), CODES[-1])
+    last = max(min(math.floor(estimate + margin) + 1, CODES[-1]), CODES[0])
+    wanted = [code for code in range(first, last + 1) if code not in table]
+    if wanted:
+        return wanted
+
+    # the law missed, so step past the known codes towards the target
+    above = [code for code in table if table[code] > target]
+    below = [code for code in table if table[code] <= target]
+    steps = []
+    if above and max(above) + 1 in CODES:
+        steps.append(max(above) + 1)
+    if below and min(below) - 1 in CODES:
+        steps.append(min(below) - 1)
+    return [code for code in steps if code not in table]
+
+
+def choose_code(f0_of_codes, target=TARGET_KHZ):
+    """Return (code, f0) nearest the target; f0_of_codes runs a list of codes at once.
+
+    The result is that of a search over every code, ties going to the lower
+    code, as long as f0 falls with the code.
+    """
+    table = {}
+
+    def run(codes):
+        figures = f0_of_codes(codes)
+        missing = [code for code in codes if code not in figures]
+        if missing:
+            raise ValueError(f"no f0 for codes {missing}")
+        table.update((code, figures[code]) for code in codes)
+
+    run([PROBE])
+    while (code := settled(table, target)) is None:
+        codes = next_codes(table, target)
+        if not codes:
+            raise ValueError(f"search stalled with codes {sorted(table)}")
+        run(codes)
+    return code, table[code]
 
 
 def pinned(code):
     return int(code in (CODES[0], CODES[-1]))
 
 
-def f0_evaluator(env, root):
-    """Return f0(code, temp, vdd) from the ac bench on the corner's process."""
-    header = Path(env["SIGNOFF_HEADER"]).read_text()
+def codes_body(body, codes):
+    """Set the list of codes that the f0 deck loops over."""
+    codes = list(codes)
+    if not codes or any(code not in CODES for code in codes) or len(set(codes)) != len(codes):
+        raise ValueError(f"codes must be distinct, from {CODES[0]} to {CODES[-1]}: {codes}")
+    lines = body.splitlines()
+    hits = [i for i, line in enumerate(lines) if re.match(r"^\s*foreach\s+code\s", line)]
+    if len(hits) != 1:
+        raise spice.SpiceError(f"{DECK} has no single foreach code line")
+    lines[hits[0]] = "foreach code " + " ".join(str(code) for code in codes)
+    return "\n".join(lines) + "\n"
 
-    def f0_at(code, at_temp, at_vdd):
-        body = spice.deck_body("benches/ac.sp", {"code": code})
-        stem = f"ac_code{code}_{at_temp:g}C_{at_vdd:g}V"
-        figures = spice.run("RUDDER-QUAD trim search", spice.header_at(header, at_temp, at_vdd),
-                            env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, ["bp_f0_khz"], root)
-        print(f"code {code} at {at_temp:g} C {at_vdd:g} V gives {figures['bp_f0_khz']:.2f} kHz", file=sys.stderr)
-        return figures["bp_f0_khz"]
+
+def f0_figures(figures, codes):
+    """Return {code: f0 in kHz} from the deck's figures; every code must have a finite, positive f0."""
+    table = {}
+    for code in codes:
+        name = f"bp_f0_khz_code_{code}"
+        if name not in figures:
+            raise spice.SpiceError(f"no f0 for code {code}")
+        value = figures[name]
+        if not math.isfinite(value) or value <= 0:
+            raise spice.SpiceError(f"f0 of {value} kHz for code {code}")
+        table[code] = value
+    return table
+
+
+def f0_evaluator(env, root):
+    """Return f0(codes, temp, vdd), a {code: f0 in kHz} table from one run on the corner's process."""
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    deck = Path(root) / DECK
+
+    def f0_at(codes, at_temp, at_vdd):
+        codes = list(codes)
+        listed = " ".join(str(code) for code in codes)
+        print(f"running codes {listed} at {at_temp:g} C {at_vdd:g} V", file=sys.stderr, flush=True)
+
+        # run every code in one deck
+        body = codes_body(spice.deck_body(deck, {}), codes)
+        stem = f"trim_{at_temp:g}C_{at_vdd:g}V_code" + listed.replace(" ", "_")
+        names = [f"bp_f0_khz_code_{code}" for code in codes]
+        figures = spice.run("RUDDER-QUAD trim f0 per code", spice.header_at(header, at_temp, at_vdd),
+                            env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, names, root)
+
+        table = f0_figures(figures, codes)
+        for code, f0 in table.items():
+            print(f"code {code} at {at_temp:g} C {at_vdd:g} V gives {f0:.2f} kHz", file=sys.stderr, flush=True)
+        return table
 
     return f0_at
 
 
 def search(f0_at):
-    """Search the code at 27 C and 1.8 V, as the IP is trimmed in use."""
-    return choose_code(lambda code: f0_at(code, SEARCH_TEMP, SEARCH_VDD))
+    """Search the code at 27 C and 1.8 V, as the IP is trimmed in use; return (code, f0)."""
+    return choose_code(lambda codes: f0_at(codes, SEARCH_TEMP, SEARCH_VDD))
 
 
 def main():
@@ -74,7 +161,7 @@ def main():
     if (temp, vdd) == (SEARCH_TEMP, SEARCH_VDD):
         f0_here = f0_trim
     else:
-        f0_here = f0_at(code, temp, vdd)
+        f0_here = f0_at([code], temp, vdd)[code]
 
     print(f"trim_code = {code}")
     print(f"trim_pinned = {pinned(code)}")

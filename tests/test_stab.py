@@ -302,6 +302,40 @@ def test_store_below_one_fails(tmp_path):
 # simulator output
 
 
+OP_NAMES = ["vdd", "xdut.bp", "xdut.xa.n", "vixp#branch", "m.xdut.xa.x1.msky130_fd_pr__nfet_01v8#body"]
+OP_VALUES = ["1.8000000000e+00", "9.0125000000e-01", "-2.5000000000e-02", "-1.2000000000e-05",
+             "3.0000000000e-01"]
+
+
+def write_op(workdir, names=OP_NAMES, values=OP_VALUES):
+    path = workdir / stab.OP_VOLTAGES
+    path.write_text(" " + "  ".join(names) + "\n " + "  ".join(values) + "\n")
+    return path
+
+
+def test_nodesets_known_answer(tmp_path):
+    lines = stab.nodesets(write_op(tmp_path))
+    print("\n".join(lines))
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.bp)=0.90125", ".nodeset v(xdut.xa.n)=-0.025"]
+
+
+@pytest.mark.parametrize("case", ["missing", "one line", "short", "number", "nan", "branches only"])
+def test_garbled_operating_point_fails(tmp_path, case):
+    print(f"operating point file: {case}")
+    if case == "one line":
+        (tmp_path / stab.OP_VOLTAGES).write_text(" ".join(OP_NAMES) + "\n")
+    elif case == "short":
+        write_op(tmp_path, values=OP_VALUES[:-1])
+    elif case == "number":
+        write_op(tmp_path, values=OP_VALUES[:2] + ["9.0x-01"] + OP_VALUES[3:])
+    elif case == "nan":
+        write_op(tmp_path, values=OP_VALUES[:1] + ["nan"] + OP_VALUES[2:])
+    elif case == "branches only":
+        write_op(tmp_path, names=OP_NAMES[3:], values=OP_VALUES[3:])
+    with pytest.raises(stab.StabError):
+        stab.nodesets(tmp_path / stab.OP_VOLTAGES)
+
+
 def test_real_wrdata_sample_reads():
     freqs, (vy, ixy) = stab.read_wrdata(CASES / "stab_wrdata.txt", 2)
     assert len(freqs) == len(vy) == len(ixy) > 2
@@ -347,7 +381,7 @@ XSXP GAP N VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1
 
 
 STORE = """.subckt pchg_store NODE VCM PR PRB BST BSTN VPS NB NC PB PC VDD VSS
-XCK CKD VH CKS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCK CKD VH CKS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQK QKD VH QKS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHN OA PR VH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCH VH CHZ sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -413,7 +447,7 @@ def test_missing_break_point_fails():
 @pytest.mark.parametrize("edit", [
     ("XCK CKD VH CKS", "XCK CKD VX CKS"),       # sink gate on another net
     ("XCK CKD VH CKS VSS", "XCK CKD VH CKD VSS"),  # sink drain and source on one net
-    ("w=4 l=1 ", "w=2 l=1 "),                  # half the sink missing
+    ("w=8 l=1 ", "w=4 l=1 "),                  # half the sink missing
     ("pchg_store", "pchg_cell"),               # no store subckt
     (".ends pchg_store\n", ""),                 # store never closed
 ])
@@ -474,6 +508,7 @@ def test_command_prints_figures_from_good_output(tmp_path):
     source = tmp_path / "good"
     source.mkdir()
     write_all(source, {("xc", "p"): 61.0, ("xa", "r"): 64.0}, {"l": (55.0, 4e6)})
+    write_op(source)
     run_dir, env = run_command(tmp_path, f"#!/bin/sh\ncp {source}/*.txt .\nexit 0\n")
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stab.py")], cwd=ROOT, env=env,
                             capture_output=True, text=True)
@@ -488,3 +523,10 @@ def test_command_prints_figures_from_good_output(tmp_path):
     assert float(printed["cal_l_pm_deg"]) == pytest.approx(55.0, abs=0.5)
     assert float(printed["cal_pm_deg"]) == pytest.approx(55.0, abs=0.5)
     assert float(printed["cal_l_ugb_mhz"]) == pytest.approx(4.0, rel=0.02)
+
+    # the operating point runs alone, and the sweeps start from it
+    assert "\nop\n" in (run_dir / "stab_op.sp").read_text()
+    deck = (run_dir / "stab.sp").read_text()
+    assert ".nodeset v(xdut.xa.n)=-0.025" in deck
+    assert deck.index(".nodeset v(vdd)=1.8") < deck.index(".control")
+    assert "vixp#branch)" not in deck.split(".control")[0]

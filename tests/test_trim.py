@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 import trim
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def law(scale):
@@ -8,21 +12,48 @@ def law(scale):
     return lambda code: scale / (0.76 + 0.032 * code)
 
 
+def batch(f0_of_code, runs=None):
+    def f0_of_codes(codes):
+        if runs is not None:
+            runs.append(list(codes))
+        return {code: f0_of_code(code) for code in codes}
+    return f0_of_codes
+
+
+def nearest(f0_of_code, target=trim.TARGET_KHZ):
+    # every code, ties to the lower code
+    return min(trim.CODES, key=lambda code: (abs(f0_of_code(code) - target), code))
+
+
 def test_code_for_centred_corner():
-    code, f0 = trim.choose_code(law(950.0))
+    code, f0 = trim.choose_code(batch(law(950.0)))
     assert code == 6
     assert f0 == pytest.approx(997.9, abs=0.1)
 
 
 def test_nearer_neighbour_either_side():
     # code 6 is nearer in the first case, code 5 in the second
-    assert trim.choose_code(law(950.0))[0] == 6
-    assert trim.choose_code(law(935.0))[0] == 5
+    assert trim.choose_code(batch(law(950.0)))[0] == 6
+    assert trim.choose_code(batch(law(935.0)))[0] == 5
+
+
+def test_same_code_as_every_code_searched():
+    for scale in range(700, 1301, 5):
+        f0 = law(float(scale))
+        assert trim.choose_code(batch(f0))[0] == nearest(f0), scale
+
+
+def test_law_off_by_a_few_percent_still_finds_nearest():
+    # a circuit whose f0 falls 20 % slower or faster than the R law
+    for bend in (0.8, 1.2):
+        for scale in range(760, 1240, 7):
+            f0 = lambda code, scale=scale, bend=bend: scale / (0.76 + 0.032 * bend * code)
+            assert trim.choose_code(batch(f0))[0] == nearest(f0), (bend, scale)
 
 
 def test_pinned_at_both_ends():
-    high_code, _ = trim.choose_code(law(1300.0))
-    low_code, _ = trim.choose_code(law(700.0))
+    high_code, _ = trim.choose_code(batch(law(1300.0)))
+    low_code, _ = trim.choose_code(batch(law(700.0)))
     assert (high_code, trim.pinned(high_code)) == (15, 1)
     assert (low_code, trim.pinned(low_code)) == (0, 1)
     assert trim.pinned(7) == 0
@@ -30,15 +61,78 @@ def test_pinned_at_both_ends():
 
 def test_rising_f0_is_refused():
     with pytest.raises(ValueError):
-        trim.choose_code(lambda code: 800.0 + 20.0 * code)
+        trim.choose_code(batch(lambda code: 800.0 + 20.0 * code))
+    with pytest.raises(ValueError):
+        trim.settled({5: 1010.0, 6: 1020.0})
 
 
-def test_few_evaluations():
-    calls = []
+def test_few_runs_and_codes():
+    runs = []
+    trim.choose_code(batch(law(950.0), runs))
+    assert runs[0] == [trim.PROBE]
+    assert len(runs) == 2
+    assert sum(len(codes) for codes in runs) <= 4
 
-    def f0(code):
-        calls.append(code)
-        return law(950.0)(code)
 
-    trim.choose_code(f0)
-    assert len(set(calls)) <= 6
+def test_tie_goes_to_lower_code():
+    assert trim.settled({5: 1010.0, 6: 990.0}) == 5
+    assert trim.settled({5: 1012.0, 6: 990.0}) == 6
+    assert trim.settled({5: 1010.0, 6: 988.0}) == 5
+
+
+def test_law_code_of_known_points():
+    assert trim.law_code(8, 1000.0) == pytest.approx(8.0)
+    assert trim.law_code(0, 1000.0 * 1.016 / 0.76) == pytest.approx(8.0)
+    assert trim.law_code(15, 1000.0 * 0.76 / 1.24) == pytest.approx(0.0)
+
+
+def test_search_runs_at_the_trim_point():
+    runs = []
+
+    def f0_at(codes, temp, vdd):
+        runs.append((temp, vdd))
+        return {code: law(950.0)(code) for code in codes}
+
+    assert trim.search(f0_at) == (6, pytest.approx(997.9, abs=0.1))
+    assert set(runs) == {(27.0, 1.8)}
+
+
+def test_code_missing_from_a_run_fails():
+    def f0_of_codes(codes):
+        return {code: law(950.0)(code) for code in codes if code != 6}
+
+    with pytest.raises(ValueError):
+        trim.choose_code(f0_of_codes)
+
+
+def test_codes_set_in_the_deck():
+    body = "op\nforeach code 0 1 2 3\n  ac dec 200 10k 10meg\nend\n"
+    assert "foreach code 3 9 15\n" in trim.codes_body(body, [3, 9, 15])
+    with pytest.raises(ValueError):
+        trim.codes_body(body, [3, 16])
+    with pytest.raises(ValueError):
+        trim.codes_body(body, [])
+    with pytest.raises(trim.spice.SpiceError):
+        trim.codes_body("op\n", [3])
+
+
+def test_codes_set_in_the_bench_deck():
+    body = trim.codes_body(trim.spice.deck_body(ROOT / trim.DECK, {}), [5, 6])
+    loops = [line for line in body.splitlines() if line.strip().startswith("foreach")]
+    assert loops == ["foreach code 5 6"]
+    assert 'echo "bp_f0_khz_code_$code = $&bp_f0_khz"' in body
+
+
+def test_deck_output_read_per_code():
+    text = "bp_f0_khz_code_0 = 1223.32\nnoise\nbp_f0_khz_code_1 = 1180.5\n"
+    figures = trim.spice.parse_figures(text, ["bp_f0_khz_code_0", "bp_f0_khz_code_1"])
+    assert trim.f0_figures(figures, [0, 1]) == {0: pytest.approx(1223.32), 1: pytest.approx(1180.5)}
+
+
+def test_missing_or_garbled_f0_fails():
+    with pytest.raises(trim.spice.SpiceError):
+        trim.spice.parse_figures("bp_f0_khz_code_0 = \n", ["bp_f0_khz_code_0"])
+    with pytest.raises(trim.spice.SpiceError):
+        trim.f0_figures({"bp_f0_khz_code_4": 1025.5}, [4, 5])
+    with pytest.raises(trim.spice.SpiceError):
+        trim.f0_figures({"bp_f0_khz_code_4": -1.0}, [4])

@@ -1,0 +1,67 @@
+RUDDER-QUAD band-pass f0 at each trim code
+.include design/rudder_quad.sp
+.include benches/fixture.sp
+.include benches/store_hold.sp
+.csparam vdd={vdd}
+.option klu
+
+VDD vdd 0 {vdd}
+XIB vdd ibias ibias_source
+XCM vcm 0 vcm_source
+VIN vins 0 dc {vdd/2} ac 1
+RIN vins vin 1k
+VEN en 0 {vdd}
+VBO boost 0 0
+VPR pre 0 0
+XT t0 t1 t2 t3 0 trim_pins code=0
+XDUT vdd 0 vin vcm ibias en boost pre t0 t1 t2 t3 vbp vlp ibp ihp rudder_quad
+XLD vbp vlp ibp ihp vcm 0 out_loads
+
+.control
+set num_threads=1
+save vin vbp xdut.xpchg.xsb.vh xdut.xpchg.xsl.vh
+
+* trim.py sets the list of codes
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+
+  * set the trim pins
+  let c = $code
+  let pin0 = vdd*(c-2*floor(c/2))
+  let pin1 = vdd*(floor(c/2)-2*floor(c/4))
+  let pin2 = vdd*(floor(c/4)-2*floor(c/8))
+  let pin3 = vdd*floor(c/8)
+  alter @v.xt.vt0[dc] = $&pin0
+  alter @v.xt.vt1[dc] = $&pin1
+  alter @v.xt.vt2[dc] = $&pin2
+  alter @v.xt.vt3[dc] = $&pin3
+
+  * calibrate the offset stores at this code, then hold them
+  alter rholdb=1e15
+  alter rholdl=1e15
+  alter vholdb dc=0
+  alter vholdl dc=0
+  alter vpr dc=$&vpre
+  op
+  let hold_b = v(xdut.xpchg.xsb.vh)
+  let hold_l = v(xdut.xpchg.xsl.vh)
+  alter vholdb dc=$&hold_b
+  alter vholdl dc=$&hold_l
+  alter rholdb=1
+  alter rholdl=1
+  alter vpr dc=0
+  destroy all
+
+  * band-pass f0 on the ac deck's own grid
+  ac dec 200 10k 10meg
+  let f0 = -1
+  meas ac f0 when vp(vbp)=0
+  if f0 < 0
+    echo "error: no band-pass phase crossing at code $code"
+    quit 1
+  end
+  let bp_f0_khz = f0/1e3
+  echo "bp_f0_khz_code_$code = $&bp_f0_khz"
+  destroy all
+end
+.endc
+.end
