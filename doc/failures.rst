@@ -533,3 +533,19 @@ every sample but left the LP store 54.5 degrees of phase margin at ff
 (row cal_loop_pm asks 60). The tail is now 6 uA with 8.7 kOhm in each source
 of the sense pair, which holds its transconductance near 45 uS, and CH is
 1.15 pF.
+
+LP THD past -46 dBc in a mismatch sample at ss_n40C_1v62 (open)
+---------------------------------------------------------------
+
+With the offset stores settled in every sample, ten samples at ss_n40C_1v62
+give LP THD from -52.5 dBc to -44.7 dBc, and sample 8 misses the
+specification's -46 dBc (thd bench, schematic of pchg). The stores are no
+longer the cause: a change of the sense amplifier that halves their
+systematic offset moved samples 8 and 9 by under 0.5 dB. At the nominal
+sample, a DC shift of the input alone takes THD from -50.1 dBc to -51.8 dBc
+(+30 mV) and to -38.9 dBc (-30 mV), so the filter at ss sits close to the
+input range of its pairs, and the X follower offsets of the mismatch run
+(sigma 10 mV to 18 mV at ss, iq bench) shift the internal nodes by as much.
+The cure lies in the FDCCII (input headroom at ss or follower matching) and
+needs the cell redrawn. The row lp_thd_mismatch_slow stays in
+``signoff/pending`` with its three attempts.
