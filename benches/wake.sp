@@ -21,7 +21,7 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 .control
 set num_threads=1
 save enable ready vbp vlp i(vdd)
-tran 1n 10u 0 2n
+tran 1n 10u 0 4n
 
 * final values over the last microsecond
 * The stores leak, so the outputs still drift by up to 5 uV/us and the

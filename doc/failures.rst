@@ -528,11 +528,14 @@ VH wound up to 1.43 V before it came back. The sink is now 8/1 over 7.5 kOhm,
 with its replica in the preset branch sized the same.
 
 The sense tail was 1 uA, which slews a 0.8 pF CH at only 1.25 V/us, and the
-gates of both stores move by up to 0.4 V after the boost. A 4 uA tail settled
-every sample but left the LP store 54.5 degrees of phase margin at ff
-(row cal_loop_pm asks 60). The tail is now 6 uA with 8.7 kOhm in each source
+gates of both stores move by up to 0.4 V after the boost. A 4 uA tail cut the
+worst hold step to 2.9 mV but left the LP store 54.5 degrees of phase margin
+at ff (row cal_loop_pm asks 60). The tail is now 6 uA with 8.7 kOhm in each source
 of the sense pair, which holds its transconductance near 45 uS, and CH is
-1.15 pF.
+1.15 pF. Over the same ten samples at ss_n40C_1v62 the hold step is now at
+most 0.31 mV and the residual at most 0.26 uA (iq bench), and scratch copies
+of the stab deck's store loops give 63.0 degrees at ss_n40C_1v62 and
+61.2 degrees at ff_085C_1v98 for the LP store, the worse of the two.
 
 LP THD past -46 dBc in a mismatch sample at ss_n40C_1v62 (open)
 ---------------------------------------------------------------
