@@ -307,8 +307,10 @@ and the locked limits it includes). Figures are from the schematic.
      - serious
      - CI took 50 min 40 s on an idle 8-core machine, 348 core-minutes.
      - The trim search runs its codes in one deck, the long transients stop
-       once the figures are settled, and the XSPICE decks keep the default
-       truncation tolerance.
+       once the figures are settled, and the sequencer runs on an
+       event-driven clock. With the 30 sample runs added for B6, CI still
+       takes 37 minutes and about 265 core-minutes, over the 30 minutes and
+       200 core-minutes aimed at.
      - The CI time in the README.
    * - B8
      - moderate

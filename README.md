@@ -53,63 +53,68 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit 934cc02 on a fresh clone (`.ci/run`, 36
-minutes; its figures are the same, to the last digit, as those of the CI run
-of commit 0436744, which has the same circuits): `signoff run
-signoff/fdccii.toml` ended SIGNOFF PASS and
-`signoff run signoff/rudder_quad.toml` ended SIGNOFF PASS, with the four
-planted faults caught. Every row of the whole filter ran on the extracted
+Figures of the CI run of commit 48354d6 on a fresh clone (`.ci/run` with an
+empty HOME, 37 minutes 22 seconds): `signoff run signoff/fdccii.toml` ended
+SIGNOFF PASS, and `signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN
+with the four planted faults caught. The one open row is
+lp_thd_mismatch_slow, the LP THD over the 10 samples at ss_n40C_1v62, which
+misses -46 dBc in sample 8 after three recorded attempts (its entry in
+`signoff/pending`, the records in `doc/records/` and the design failure
+"LP THD past -46 dBc in a mismatch sample at ss_n40C_1v62" in
+`doc/failures.rst`). Every row of the whole filter ran on the extracted
 FDCCII (capacitance only); the bias, trim, precharge and control blocks are
 schematic. "worst figure" is the run nearest its limit (or furthest past it),
-"at" is its corner, and the mismatch rows take 30 fixed-seed samples at
-tt_027C_1v80. Two stretch rows are missed and only noted by the run:
-wake_up_fast and bp_noise. The four rows of
-`signoff/mismatch/mismatch.toml`, which repeat the wake-up or the trim
-search in each sample and so run outside CI, ended SIGNOFF PASS in a whole
-run of `make mismatch` on commit 0523cdc (circuits as in 0436744; FDCCII
-extracted, the other blocks schematic; 66 minutes on 8 cores, shared with
-the crossings run and the model records); they are the
-last four rows of the table. The datasheet is `doc/datasheet.rst`.
+"at" is its corner, and the rows with samples take the fixed-seed mismatch
+run: 30 samples at tt_027C_1v80, and 10 samples at ss_n40C_1v62 and
+ff_085C_1v98 for the rows whose names end in `_corners` or `_slow`. Two
+stretch rows are missed and only noted by the run: wake_up_fast and
+bp_noise. The datasheet is `doc/datasheet.rst`.
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
-| f0_trimmed | 976.24 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 976.24 to 1012 (3 runs) | met |
-| f0_drift | 944.15 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 944.15 to 1040.6 (12 runs) | met |
-| bp_peak_gain | -0.29633 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.29633 to 0.24407 (48 runs) | met |
-| wake_up | 2.4047 us | at most 3 | ff_085C_1v98 | 2.2525 to 2.4047 (3 runs) | met |
-| x_iq_corners | 2.8575 % | at most 25 | ff_085C_1v98 | 0.16407 to 2.8575 (3 runs) | met |
-| x_iq_mismatch | 23.115 % | at most 25 | tt_027C_1v80 sample 21 | 4.5659 to 23.115 (30 runs) | met |
-| lp_thd | -51.115 dBc | at most -46 | ss_n40C_1v62 | -77.632 to -51.115 (3 runs) | met |
-| i_active | 978.4 uA | at most 1000 | tt_027C_1v80 |  | met |
-| i_powerdown | 0.16897 uA | at most 1 | ff_085C_1v98 |  | met |
-| ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.324 to 94.325 (3 runs) | met |
-| ready_after_settle | 542.9 ns | at least 0 | ff_085C_1v98 | 542.9 to 695.16 (3 runs) | met |
-| response_typ | 0.66397 dB | at most 1 | tt_027C_1v80 |  | met |
-| tone_bp | -0.2854 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2854 to 0.159 (3 runs) | met |
-| x_loop_pm | 61.385 deg | at least 60 | ff_085C_1v98 | 61.385 to 77.163 (3 runs) | met |
-| bias_loop_pm | 63.978 deg | at least 60 | ff_085C_1v98 | 63.978 to 81.297 (3 runs) | met |
-| bias_startup | 1.6211 us | at most 5 | ss_n40C_1v62 | 1.0535 to 1.6211 (3 runs) | met |
-| model_f0 | 1.9546 % | at least -3, at most 3 | ss_n40C_1v62 | 1.6826 to 1.9546 (3 runs) | met |
+| f0_trimmed | 976.41 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 976.41 to 987.72 (3 runs) | met |
+| f0_drift | 944 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 944 to 1015.2 (12 runs) | met |
+| bp_peak_gain | -0.27289 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.27289 to 0.2664 (48 runs) | met |
+| wake_up | 2.4362 us | at most 3 | ss_n40C_1v62 | 2.3577 to 2.4362 (3 runs) | met |
+| x_iq_corners | 2.7865 % | at most 25 | ff_085C_1v98 | 0.11125 to 2.7865 (3 runs) | met |
+| x_iq_mismatch | 23.115 % | at most 25 | tt_027C_1v80 sample 21 | 4.495 to 23.115 (30 runs) | met |
+| lp_thd | -50.427 dBc | at most -46 | ss_n40C_1v62 | -76.43 to -50.427 (3 runs) | met |
+| i_active | 978.45 uA | at most 1000 | tt_027C_1v80 |  | met |
+| i_powerdown | 0.16956 uA | at most 1 | ff_085C_1v98 |  | met |
+| ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.325 to 94.325 (3 runs) | met |
+| ready_after_settle | 511.51 ns | at least 0 | ss_n40C_1v62 | 511.51 to 589.98 (3 runs) | met |
+| response_typ | 0.66806 dB | at most 1 | tt_027C_1v80 |  | met |
+| tone_bp | -0.2753 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2753 to 0.1147 (3 runs) | met |
+| x_loop_pm | 61.459 deg | at least 60 | ff_085C_1v98 | 61.459 to 77.165 (3 runs) | met |
+| bias_loop_pm | 63.947 deg | at least 60 | ff_085C_1v98 | 63.947 to 81.302 (3 runs) | met |
+| bias_startup | 1.9589 us | at most 5 | ff_085C_1v98 | 1.9097 to 1.9589 (3 runs) | met |
+| model_f0 | 2.1407 % | at least -3, at most 3 | ss_n40C_1v62 | 1.9508 to 2.1407 (3 runs) | met |
 | seq_bench | 0  | at most 0 | tt_027C_1v80 |  | met |
 | seq_reset | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_violations | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_setup_slack | 23.08 ns | at least 0 | tt_027C_1v80 |  | met |
 | flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 |  | met |
-| wake_up_fast | 2.4047 us | at most 1.5 | ff_085C_1v98 | 2.2525 to 2.4047 (3 runs) | missed (stretch) |
-| bp_noise | 1076.6 uV | at most 150 | ff_085C_1v98 | 935.96 to 1076.6 (3 runs) | missed (stretch) |
-| bp_offset | -29.636 mV | at least -50, at most 50 | tt_027C_1v80 sample 27 | -29.636 to 27.19 (30 runs) | met |
-| lp_offset | -26.004 mV | at least -50, at most 50 | tt_027C_1v80 sample 26 | -26.004 to 17.97 (30 runs) | met |
-| lp_thd_mismatch | -66.476 dBc | at most -46 | tt_027C_1v80 sample 26 | -77.452 to -66.476 (30 runs) | met |
-| bp_offset_corners | 11.335 mV | at least -50, at most 50 | ss_n40C_1v62 | 2.2388 to 11.335 (3 runs) | met |
-| lp_offset_corners | -13.831 mV | at least -50, at most 50 | ff_085C_1v98 | -13.831 to 2.9472 (3 runs) | met |
-| i_wake_mean | 933.72 uA | at most 1000 | tt_027C_1v80 |  | met |
-| cal_loop_pm | 61.202 deg | at least 60 | ss_n40C_1v62 | 61.202 to 64.058 (3 runs) | met |
-| overload_recovery | 1.852 us | at most 3 | ss_n40C_1v62 | 1.2869 to 1.852 (3 runs) | met |
+| wake_up_fast | 2.4362 us | at most 1.5 | ss_n40C_1v62 | 2.3577 to 2.4362 (3 runs) | missed (stretch) |
+| bp_noise | 1079.7 uV | at most 150 | ff_085C_1v98 | 938.14 to 1079.7 (3 runs) | missed (stretch) |
+| bp_offset | 29.573 mV | at least -50, at most 50 | tt_027C_1v80 sample 18 | -25.558 to 29.573 (30 runs) | met |
+| lp_offset | 24.768 mV | at least -50, at most 50 | tt_027C_1v80 sample 25 | -24.643 to 24.768 (30 runs) | met |
+| lp_thd_mismatch | -66.109 dBc | at most -46 | tt_027C_1v80 sample 26 | -76.553 to -66.109 (30 runs) | met |
+| bp_offset_corners | 10.922 mV | at least -50, at most 50 | ff_085C_1v98 | 1.9195 to 10.922 (3 runs) | met |
+| lp_offset_corners | 12.902 mV | at least -50, at most 50 | ss_n40C_1v62 | -6.2888 to 12.902 (3 runs) | met |
+| i_wake_mean | 937.66 uA | at most 1000 | tt_027C_1v80 |  | met |
+| cal_loop_pm | 61.196 deg | at least 60 | ff_085C_1v98 | 61.196 to 62.993 (3 runs) | met |
+| overload_recovery | 1.8438 us | at most 3 | ss_n40C_1v62 | 1.3019 to 1.8438 (3 runs) | met |
+| wake_up_mismatch_corners | 2.772 us | at most 3 | ss_n40C_1v62 sample 2 | 2.3122 to 2.772 (20 runs) | met |
+| ready_after_settle_mismatch_corners | 175.62 ns | at least 0 | ss_n40C_1v62 sample 2 | 175.62 to 635.45 (20 runs) | met |
+| bp_offset_mismatch_corners | -28.713 mV | at least -50, at most 50 | ss_n40C_1v62 sample 2 | -28.713 to 22.963 (20 runs) | met |
+| lp_offset_mismatch_corners | 31.822 mV | at least -50, at most 50 | ss_n40C_1v62 sample 3 | -22.906 to 31.822 (20 runs) | met |
+| lp_thd_mismatch_slow | -44.686 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.532 to -44.686 (10 runs) | missed |
 | z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
-| wake_up_mismatch (make mismatch) | 2.6213 us | at most 3 | tt_027C_1v80 sample 7 | 1.7157 to 2.6213 (30 runs) | met |
-| ready_after_settle_mismatch (make mismatch) | 326.36 ns | at least 0 | tt_027C_1v80 sample 7 | 326.36 to 1232 (30 runs) | met |
-| bp_peak_gain_mismatch (make mismatch) | -0.44065 dB | at least -0.6, at most 0.6 | tt_027C_1v80 sample 9 | -0.44065 to 0.30179 (30 runs, 16 codes each) | met |
-| tone_bp_mismatch (make mismatch) | -0.1996 dB | at least -1.5, at most 1.5 | tt_027C_1v80 sample 9 | -0.1996 to 0 (10 runs) | met |
+
+The rows of `signoff/mismatch/mismatch.toml` repeat the wake-up, the trim
+search or the band-pass peak at every code in each of 30 samples at each of
+the three corners, and run outside CI. Their state is in the section on
+`make mismatch` below.
 
 ## Set-up
 
@@ -127,23 +132,54 @@ every configuration in `signoff/`, then the open items):
 
     make test
 
-`.ci/run` installs pytest and calls `make test`. On a fresh clone with an
-empty HOME it took 35 minutes 44 seconds on this 8-core machine with nothing
-else running (2026-12-25, commit 934cc02, verdicts SIGNOFF PASS for the
-FDCCII and for the whole filter, and an empty pending list), a little over
-the 30 minutes that CI aims at. Longer sweeps are
-make targets outside CI: `make mismatch` (the rows over the mismatch run that
-repeat the wake-up or the trim search), `make crossings` (the shortest bench
-of each block at the crossings of the ranges, `doc/crossings.rst`) and
-`make -f model/Makefile f0-codes` (the model's f0 at every code and corner).
-`python3 scripts/datasheet_plots.py build/signoff/rudder_quad` draws the
-datasheet's curves from a sign-off run's decks; it needs matplotlib, which CI
-does not install.
+`.ci/run` installs pytest and calls `make test`. On a fresh clone of commit
+48354d6 with an empty HOME it took 37 minutes 22 seconds on this 8-core
+machine, with nothing else running (2026-12-26). Its simulation runs add up to
+about 265 core-minutes: wake 54 (23 runs), thd 53 (43), trim 45 (15),
+iq 27 (33), overload 14, stab 14, ac 13, model 12, startup 10, tone 10, the
+rest 7, and the planted faults 6. Each run is counted from the first file
+of its folder to its last write under `build/signoff/*/`. CI is still over
+the 30 minutes and the 200 core-minutes that it aims at, so on a 2-core
+machine it would take about two hours and a quarter. The run of commit
+8e36ba2 took 50 minutes 40 seconds and 348 core-minutes, with 30 fewer runs
+(the 20 wake and 10 thd samples at ss_n40C_1v62 and ff_085C_1v98 are new).
+
+Longer sweeps are make targets outside CI: `make mismatch` (the rows over
+the mismatch run that repeat the wake-up, the band-pass peak at every code or
+the trim search, at every corner), `make crossings` (the shortest bench of
+each block at the crossings of the ranges, and the trim search at the two
+crossings of passives against transistors at 27 C and 1.8 V,
+`doc/crossings.rst`) and `make -f model/Makefile f0-codes` (the model's f0
+at every code and corner). `python3 scripts/datasheet_plots.py
+build/signoff/rudder_quad` draws the datasheet's curves from a sign-off run's
+decks; it needs matplotlib, which CI does not install.
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until then
 the run ends SIGNOFF OPEN. `signoff/pending` lists every figure that is not
-met and every part that is not built yet, with its reason; it is empty now,
-and `make pending` says so.
+met and every part that is not built yet, with its reason, and `make pending`
+prints it.
+
+### make mismatch
+
+`make mismatch` runs `signoff/mismatch/mismatch.toml`: the wake-up and ready
+after settle, the band-pass peak at every code and the trimmed tone, each over
+30 fixed-seed samples at each of the three corners. It has not run whole on
+the present circuits, because it needs about 800 core-minutes. Its wake-up
+rows ran on commit 48354d6 with `signoff sim signoff/mismatch/mismatch.toml
+wake --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 --samples 30` (FDCCII
+extracted, the other blocks schematic, 8 cores, nothing else running):
+
+| row | worst figure | limit | at | over all runs | status |
+| --- | --- | --- | --- | --- | --- |
+| wake_up_mismatch | 2.772 us | at most 3 | ss_n40C_1v62 sample 2 | 1.9517 to 2.772 (90 runs) | met |
+| ready_after_settle_mismatch | 175.62 ns | at least 0 | ss_n40C_1v62 sample 2 | 175.62 to 996 (90 runs) | met |
+
+The worst wake-up per corner is 2.594 us (tt_027C_1v80, sample 11),
+2.772 us (ss_n40C_1v62, sample 2) and 2.495 us (ff_085C_1v98, sample 19).
+The band-pass peak at every code and the trimmed tone over the samples were
+not run on the present circuits; the last whole run of those rows was on
+commit 0523cdc, at tt_027C_1v80 only (-0.44 dB to +0.30 dB at the 16 codes,
+and the tone over 10 samples). Both stand in `signoff/pending`.
 
 ## Documents
 
