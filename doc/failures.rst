@@ -509,7 +509,12 @@ Ten mismatch samples at ss_n40C_1v62 left up to 1.09 uA of error current in
 a store at release (iq bench, ``cal_residual_b_ua``), a hold step of up to
 12.7 mV, which is the store still moving, and a BP offset of up to 67 mV. The
 wake-up reached 3.14 us and ready rose before both outputs had settled in
-three samples of ten. Three causes were found, one behind the other.
+three samples of ten. Three causes were found, one behind the other. The
+figures in this note come from ``signoff sim`` runs of the iq, wake and
+stab benches on the working tree while the store was changed (FDCCII
+extracted, the other blocks schematic, fixed seeds 1 to 10), and from scratch
+decks cut from those runs; none of them was committed. The design as built
+is the one of the CI run of commit 48354d6.
 
 The hold switch was a standard-threshold pair of 0.42/0.5 and each store's
 gate VH sits near 0.8 V. At ss, -40 C and 1.62 V that pair has a dead band in
@@ -542,7 +547,8 @@ LP THD past -46 dBc in a mismatch sample at ss_n40C_1v62 (open)
 
 With the offset stores settled in every sample, ten samples at ss_n40C_1v62
 give LP THD from -52.5 dBc to -44.7 dBc, and sample 8 misses the
-specification's -46 dBc (thd bench, schematic of pchg). The stores are no
+specification's -46 dBc (thd bench in the CI run of commit 48354d6, FDCCII
+extracted, the other blocks schematic). The stores are no
 longer the cause: a change of the sense amplifier that halves their
 systematic offset moved samples 8 and 9 by under 0.5 dB. At the nominal
 sample, a DC shift of the input alone takes THD from -50.1 dBc to -51.8 dBc
