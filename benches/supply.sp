@@ -1,6 +1,7 @@
 RUDDER-QUAD supply current, power-down then active
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.option klu
 .param code=8
 .param ton=5u
 .param period=31.25n

@@ -1,6 +1,7 @@
 RUDDER-QUAD low-pass distortion
 .include design/rudder_quad.sp
 .include benches/fixture.sp
+.option klu
 .param code=8
 .param ton=1u
 .param period=31.25n

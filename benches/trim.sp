@@ -19,7 +19,12 @@ XLD vbp vlp ibp ihp vcm 0 out_loads
 
 .control
 set num_threads=1
-save vin vbp xdut.xpchg.xsb.vh xdut.xpchg.xsl.vh
+
+* The first operating point is written whole to trim_op.txt, and trim.py
+* takes the search's later decks from it as nodesets: an operating point
+* from them takes about 1 s, against about 8 s from nothing. After it only
+* the nodes that the deck reads are saved.
+set seeded = 0
 
 * trim.py sets the list of codes
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -42,6 +47,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vholdl dc=0
   alter vpr dc=$&vpre
   op
+  if $seeded = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata trim_op.txt all
+    set seeded = 1
+    save vin vbp xdut.xpchg.xsb.vh xdut.xpchg.xsl.vh
+  end
   let hold_b = v(xdut.xpchg.xsb.vh)
   let hold_l = v(xdut.xpchg.xsl.vh)
   alter vholdb dc=$&hold_b
@@ -51,8 +63,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vpr dc=0
   destroy all
 
-  * band-pass f0 on the ac deck's own grid
-  ac dec 200 10k 10meg
+  * band-pass f0 on the grid of the ac deck's full sweep, cut to the decade
+  * around 1 MHz that holds f0 at every code and corner (600 kHz to 1.7 MHz)
+  ac dec 200 316.227766017k 3.16227766017meg
   let f0 = -1
   meas ac f0 when vp(vbp)=0
   if f0 < 0

@@ -2,6 +2,7 @@ RUDDER-QUAD wake-up with the sequencer in the loop
 .include design/rudder_quad.sp
 .include benches/fixture.sp
 .include benches/seq_fixture.sp
+.option klu
 .param code=8
 .param period=31.25n
 .csparam half={vdd/2}
@@ -21,14 +22,17 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 .control
 set num_threads=1
 save enable ready vbp vlp i(vdd)
-tran 1n 10u 0 4n
+tran 1n 7u 0 4n
 
 * final values over the last microsecond
-* The stores leak, so the outputs still drift by up to 5 uV/us and the
-* window must not move much earlier than 9 us.
+* The stores leak, so the outputs still drift by a few uV/us. Against a
+* window from 9 to 10 us, this one moved the wake-up and the ready margin by
+* at most 3 ns and the offsets by at most 0.04 mV, over the corner and ten
+* samples at ss_n40C_1v62 and at ff_085C_1v98. Ready comes at most 3 us
+* after enable at 1 us, so the window must not move earlier than 5 us.
 meas tran t_enable when v(enable)=$&half rise=1
-meas tran bp_final avg v(vbp) from=9u to=10u
-meas tran lp_final avg v(vlp) from=9u to=10u
+meas tran bp_final avg v(vbp) from=6u to=7u
+meas tran lp_final avg v(vlp) from=6u to=7u
 let ebp = abs(v(vbp)-bp_final)
 let elp = abs(v(vlp)-lp_final)
 
@@ -39,8 +43,8 @@ let t_ready = -1
 meas tran t_bp when ebp=2m cross=last
 meas tran t_lp when elp=2m cross=last
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran ebp_late max ebp from=$&t_enable to=10u
-meas tran elp_late max elp from=$&t_enable to=10u
+meas tran ebp_late max ebp from=$&t_enable to=7u
+meas tran elp_late max elp from=$&t_enable to=7u
 if t_bp < t_enable and ebp_late < 2m
   let t_bp = t_enable
 end

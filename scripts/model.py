@@ -446,7 +446,7 @@ def transistor_params(env, root):
     probed = probe.insert_probes(Path(netlist).read_text(), STARTUP_PROBES, where=Path(netlist).name)[0]
     probed_path = Path(workdir) / "model_cells_probed.spice"
     probed_path.write_text(probed)
-    body = ".option klu\n" + spice.deck_body("benches/startup.sp", {})
+    body = spice.deck_body("benches/startup.sp", {})
     figures = spice.run("RUDDER-QUAD bias start-up", header, probed_path, body, workdir, "model_startup",
                         ["t_start_us"], root)
     params["t_wake_us"] = figures["t_start_us"]

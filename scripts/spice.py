@@ -1,5 +1,6 @@
 """Run ngspice decks for command benches inside a sign-off run."""
 
+import math
 import os
 import re
 import subprocess
@@ -94,13 +95,44 @@ def expand_root(body, root):
     return "\n".join(lines) + "\n"
 
 
-def run(title, header, netlist, body, workdir, stem, names, root):
-    """Write a deck, run ngspice in batch and return the named figures."""
+def nodesets(path, leave_out=None):
+    """Return a .nodeset line for each node voltage in an operating-point wrdata file.
+
+    The file holds a line of vector names and a line of values (wrdata with
+    wr_singlescale and wr_vecnames). Branch currents and nodes inside devices
+    carry a '#' and are left out, and so are nodes that the regular
+    expression leave_out matches whole.
+    """
+    name = os.path.basename(path)
+    if not os.path.exists(path):
+        raise SpiceError("missing simulator output " + name)
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise SpiceError("garbled operating point in " + name)
+    try:
+        values = [float(field) for field in lines[1]]
+    except ValueError:
+        raise SpiceError("garbled number in " + name) from None
+    if not all(math.isfinite(value) for value in values):
+        raise SpiceError("non-finite value in " + name)
+    result = [".nodeset v(%s)=%.10g" % (node, value) for node, value in zip(lines[0], values)
+              if "#" not in node and not (leave_out and re.fullmatch(leave_out, node))]
+    if not result:
+        raise SpiceError("no node voltages in " + name)
+    return result
+
+
+def run(title, header, netlist, body, workdir, stem, names, root, seeds=""):
+    """Write a deck, run ngspice in batch and return the named figures.
+
+    seeds: .nodeset lines put before the bench's body.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=root))
     deck = workdir / f"{stem}.sp"
-    deck.write_text(f"{title}\n{header}.include {netlist}\n{expand_root(body, root)}")
+    deck.write_text(f"{title}\n{header}.include {netlist}\n{seeds}{expand_root(body, root)}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{stem}.log").write_text(log)

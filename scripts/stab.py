@@ -192,32 +192,6 @@ def read_wrdata(path, count):
     return freqs, vectors
 
 
-def nodesets(path):
-    """Return a .nodeset line for each node voltage in an operating-point wrdata file.
-
-    The file holds a line of vector names and a line of values. Branch
-    currents and nodes inside devices carry a '#' and are left out.
-    """
-    name = os.path.basename(path)
-    if not os.path.exists(path):
-        raise StabError("missing simulator output " + name)
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
-        raise StabError("garbled operating point in " + name)
-    try:
-        values = [float(field) for field in lines[1]]
-    except ValueError:
-        raise StabError("garbled number in " + name)
-    if not all(math.isfinite(value) for value in values):
-        raise StabError("non-finite value in " + name)
-    result = [".nodeset v(%s)=%.10g" % (node, value)
-              for node, value in zip(lines[0], values) if "#" not in node]
-    if not result:
-        raise StabError("no node voltages in " + name)
-    return result
-
-
 def broken_loop(workdir, stem, label):
     """Return (ugb, pm) from the two injection runs STEM_v.txt and STEM_i.txt."""
     base = os.path.join(workdir, stem + "_")
@@ -461,7 +435,7 @@ def main():
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     spice.run("FDCCII and offset-store operating point", header, broken, BENCH + OP_CONTROL,
               workdir, "stab_op", [], root)
-    guesses = nodesets(os.path.join(workdir, OP_VOLTAGES))
+    guesses = spice.nodesets(os.path.join(workdir, OP_VOLTAGES))
     log("%d nodesets from the operating point" % len(guesses))
 
     # run every injection from that operating point

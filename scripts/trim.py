@@ -14,6 +14,12 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 CODES = range(16)
 DECK = "benches/trim.sp"
+OP_VOLTAGES = "trim_op.txt"
+
+# Nodes of the trim decode: the pins, the select lines and the decoder. They
+# swing rail to rail with the code, so a nodeset taken at one code would
+# start the next code's operating point from the wrong rail.
+DECODE_NODES = r"t[0-3]|xdut\.sb?\d+|xdut\.xctl\..+"
 
 # first code run, and the codes either side of the estimate run next
 PROBE = 7
@@ -125,18 +131,25 @@ def f0_evaluator(env, root):
     """Return f0(codes, temp, vdd), a {code: f0 in kHz} table from one run on the corner's process."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     deck = Path(root) / DECK
+    seeds = {}
 
     def f0_at(codes, at_temp, at_vdd):
         codes = list(codes)
         listed = " ".join(str(code) for code in codes)
         print(f"running codes {listed} at {at_temp:g} C {at_vdd:g} V", file=sys.stderr, flush=True)
 
-        # run every code in one deck
+        # run every code in one deck, from the nodes of the first operating
+        # point at the same temperature and supply (elsewhere they do not help)
         body = codes_body(spice.deck_body(deck, {}), codes)
         stem = f"trim_{at_temp:g}C_{at_vdd:g}V_code" + listed.replace(" ", "_")
         names = [f"bp_f0_khz_code_{code}" for code in codes]
+        op_file = Path(env["SIGNOFF_DIR"]) / OP_VOLTAGES
+        op_file.unlink(missing_ok=True)
         figures = spice.run("RUDDER-QUAD trim f0 per code", spice.header_at(header, at_temp, at_vdd),
-                            env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, names, root)
+                            env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, names, root,
+                            seeds.get((at_temp, at_vdd), ""))
+        if (at_temp, at_vdd) not in seeds:
+            seeds[(at_temp, at_vdd)] = "".join(line + "\n" for line in spice.nodesets(op_file))
 
         table = f0_figures(figures, codes)
         for code, f0 in table.items():

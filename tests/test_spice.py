@@ -76,3 +76,42 @@ def test_code_sweep_cut_from_the_deck_signoff_runs():
     assert cut == 'ac dec 200 10k 10meg\necho "bp_f0_khz = $&bp_f0_khz"\n.endc\n.end\n'
     with pytest.raises(spice.SpiceError):
         spice.cut_code_sweep(cut)
+
+
+OP_NAMES = ["vdd", "xdut.bp", "xdut.xa.n", "vixp#branch", "m.xdut.xa.x1.msky130_fd_pr__nfet_01v8#body"]
+OP_VALUES = ["1.8000000000e+00", "9.0125000000e-01", "-2.5000000000e-02", "-1.2000000000e-05",
+             "3.0000000000e-01"]
+
+
+def write_op(workdir, names=OP_NAMES, values=OP_VALUES, name="op_voltages.txt"):
+    path = workdir / name
+    path.write_text(" " + "  ".join(names) + "\n " + "  ".join(values) + "\n")
+    return path
+
+
+def test_nodesets_known_answer(tmp_path):
+    lines = spice.nodesets(write_op(tmp_path))
+    print("\n".join(lines))
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.bp)=0.90125", ".nodeset v(xdut.xa.n)=-0.025"]
+
+
+@pytest.mark.parametrize("case", ["missing", "one line", "short", "number", "nan", "branches only"])
+def test_garbled_operating_point_fails(tmp_path, case):
+    print(f"operating point file: {case}")
+    if case == "one line":
+        (tmp_path / "op_voltages.txt").write_text(" ".join(OP_NAMES) + "\n")
+    elif case == "short":
+        write_op(tmp_path, values=OP_VALUES[:-1])
+    elif case == "number":
+        write_op(tmp_path, values=OP_VALUES[:2] + ["9.0x-01"] + OP_VALUES[3:])
+    elif case == "nan":
+        write_op(tmp_path, values=OP_VALUES[:1] + ["nan"] + OP_VALUES[2:])
+    elif case == "branches only":
+        write_op(tmp_path, names=OP_NAMES[3:], values=OP_VALUES[3:])
+    with pytest.raises(spice.SpiceError):
+        spice.nodesets(tmp_path / "op_voltages.txt")
+
+
+def test_nodes_left_out_by_name(tmp_path):
+    lines = spice.nodesets(write_op(tmp_path), r"xdut\.x[a-c]\..+|vdd")
+    assert lines == [".nodeset v(xdut.bp)=0.90125"]

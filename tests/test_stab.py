@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import stab  # noqa: E402
+from test_spice import write_op  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -302,40 +303,6 @@ def test_store_below_one_fails(tmp_path):
 # simulator output
 
 
-OP_NAMES = ["vdd", "xdut.bp", "xdut.xa.n", "vixp#branch", "m.xdut.xa.x1.msky130_fd_pr__nfet_01v8#body"]
-OP_VALUES = ["1.8000000000e+00", "9.0125000000e-01", "-2.5000000000e-02", "-1.2000000000e-05",
-             "3.0000000000e-01"]
-
-
-def write_op(workdir, names=OP_NAMES, values=OP_VALUES):
-    path = workdir / stab.OP_VOLTAGES
-    path.write_text(" " + "  ".join(names) + "\n " + "  ".join(values) + "\n")
-    return path
-
-
-def test_nodesets_known_answer(tmp_path):
-    lines = stab.nodesets(write_op(tmp_path))
-    print("\n".join(lines))
-    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.bp)=0.90125", ".nodeset v(xdut.xa.n)=-0.025"]
-
-
-@pytest.mark.parametrize("case", ["missing", "one line", "short", "number", "nan", "branches only"])
-def test_garbled_operating_point_fails(tmp_path, case):
-    print(f"operating point file: {case}")
-    if case == "one line":
-        (tmp_path / stab.OP_VOLTAGES).write_text(" ".join(OP_NAMES) + "\n")
-    elif case == "short":
-        write_op(tmp_path, values=OP_VALUES[:-1])
-    elif case == "number":
-        write_op(tmp_path, values=OP_VALUES[:2] + ["9.0x-01"] + OP_VALUES[3:])
-    elif case == "nan":
-        write_op(tmp_path, values=OP_VALUES[:1] + ["nan"] + OP_VALUES[2:])
-    elif case == "branches only":
-        write_op(tmp_path, names=OP_NAMES[3:], values=OP_VALUES[3:])
-    with pytest.raises(stab.StabError):
-        stab.nodesets(tmp_path / stab.OP_VOLTAGES)
-
-
 def test_real_wrdata_sample_reads():
     freqs, (vy, ixy) = stab.read_wrdata(CASES / "stab_wrdata.txt", 2)
     assert len(freqs) == len(vy) == len(ixy) > 2
@@ -508,7 +475,7 @@ def test_command_prints_figures_from_good_output(tmp_path):
     source = tmp_path / "good"
     source.mkdir()
     write_all(source, {("xc", "p"): 61.0, ("xa", "r"): 64.0}, {"l": (55.0, 4e6)})
-    write_op(source)
+    write_op(source, name=stab.OP_VOLTAGES)
     run_dir, env = run_command(tmp_path, f"#!/bin/sh\ncp {source}/*.txt .\nexit 0\n")
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stab.py")], cwd=ROOT, env=env,
                             capture_output=True, text=True)

@@ -136,3 +136,43 @@ def test_missing_or_garbled_f0_fails():
         trim.f0_figures({"bp_f0_khz_code_4": 1025.5}, [4, 5])
     with pytest.raises(trim.spice.SpiceError):
         trim.f0_figures({"bp_f0_khz_code_4": -1.0}, [4])
+
+
+def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypatch):
+    from test_spice import write_op
+    calls = []
+
+    def run(title, header, netlist, body, workdir, stem, names, root, seeds=""):
+        calls.append((header.count(".temp 27\n"), seeds))
+        write_op(Path(workdir), name=trim.OP_VOLTAGES)
+        return {name: 900.0 + 10 * len(calls) for name in names}
+
+    monkeypatch.setattr(trim.spice, "run", run)
+    (tmp_path / "header.spice").write_text(".temp -40\n.param vdd=1.62\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_DIR": str(tmp_path)}
+    f0_at = trim.f0_evaluator(env, ROOT)
+    f0_at([7], 27.0, 1.8)
+    f0_at([5, 6], 27.0, 1.8)
+    f0_at([6], -40.0, 1.62)
+    f0_at([8], 27.0, 1.8)
+    assert [at_search for at_search, _ in calls] == [1, 1, 0, 1]
+    assert [bool(seeds) for _, seeds in calls] == [False, True, False, True]
+    assert ".nodeset v(xdut.bp)=0.90125\n" in calls[1][1]
+
+
+def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim.spice, "run", lambda *args, **kwargs: {"bp_f0_khz_code_7": 950.0})
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_DIR": str(tmp_path)}
+    (tmp_path / trim.OP_VOLTAGES).write_text(" vdd\n 1.8\n")
+    with pytest.raises(trim.spice.SpiceError):
+        trim.f0_evaluator(env, ROOT)([7], 27.0, 1.8)
+
+
+def test_decode_nodes_are_those_that_follow_the_code():
+    import re
+    decode = ["t0", "t3", "xdut.s8", "xdut.sb15", "xdut.xctl.low3", "xdut.xctl.xd11.mid"]
+    analog = ["vbp", "xdut.bp", "xdut.xpchg.xsb.vh", "xdut.xr1.n3", "xt.t0", "t4", "xdut.sbias", "xdut.s8.x"]
+    assert [node for node in decode + analog if re.fullmatch(trim.DECODE_NODES, node)] == decode
