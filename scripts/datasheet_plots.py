@@ -26,10 +26,14 @@ def log(text):
     print("datasheet_plots: " + text, file=sys.stderr, flush=True)
 
 
-def deck(run, bench, corner):
-    """Return the deck and folder that signoff ran for one bench and corner."""
+def deck(run, bench, corner, name="run.sp"):
+    """Return the deck and folder that signoff ran for one bench and corner.
+
+    A deck bench leaves run.sp; the ac bench's script leaves its whole deck,
+    nodesets included, as ac.sp.
+    """
     folder = Path(run) / "spec" / bench / corner
-    path = folder / "run.sp"
+    path = folder / name
     if not path.is_file():
         raise PlotError(f"no deck {path}")
     return path.read_text(), folder
@@ -71,7 +75,7 @@ def responses(run, out):
     """Band-pass and low-pass responses at the three corners."""
     fig, axes = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner in CORNERS:
-        text, folder = deck(run, "ac", corner)
+        text, folder = deck(run, "ac", corner, "ac.sp")
         try:
             text = spice.cut_code_sweep(text)
         except spice.SpiceError as error:
@@ -98,7 +102,7 @@ def f0_codes(run, out):
     """Band-pass f0 against the trim code at the three corners."""
     fig, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        text, folder = deck(run, "ac", corner)
+        text, folder = deck(run, "ac", corner, "ac.sp")
         text = insert_after(text, "let trim_code", [
             "let f0code = -1",
             "meas ac f0code when vp(vbp)=0",
