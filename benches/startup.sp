@@ -33,9 +33,9 @@ save v(en) v(xdut.pdb)
 
 * The operating point is taken with EN low, so the run starts from the
 * all-off state of power-down. Every current settles within 2 us of EN, and
-* from 10 us down to 7 us t_start_us moved by at most 0.01 ns at the three
-* corners.
-tran 1n 7u 0 2n
+* from 10 us down to 5 us (final window 4 to 5 us) t_start_us moved by at
+* most 0.07 ns at the three corners.
+tran 1n 5u 0 2n
 
 * find the EN edge and check that PDB follows it
 let t_en = -1
@@ -74,7 +74,7 @@ let n = 0
 foreach name bias_ref bias_rep a_mpxp a_mnxp a_mpxn a_mnxn a_mnr a_sr b_mpxp b_mnxp b_mpxn b_mnxn b_mnr b_sr c_mpxp c_mnxp c_mpxn c_mnxn c_mnr c_sr
   let current = i_{$name}
   let final = -1
-  meas tran final avg current from=6u to=7u
+  meas tran final avg current from=4u to=5u
   if final < 1e-6
     echo "error: no final current in {$name}"
     quit 1

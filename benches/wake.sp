@@ -22,17 +22,17 @@ XSEQ enable en_a boost pre ready seq_drive ton=1u
 .control
 set num_threads=1
 save enable ready vbp vlp i(vdd)
-tran 1n 7u 0 4n
+tran 1n 6u 0 4n
 
 * final values over the last microsecond
 * The stores leak, so the outputs still drift by a few uV/us. Against a
-* window from 9 to 10 us, this one moved the wake-up and the ready margin by
-* at most 3 ns and the offsets by at most 0.04 mV, over the corner and ten
-* samples at ss_n40C_1v62 and at ff_085C_1v98. Ready comes at most 3 us
-* after enable at 1 us, so the window must not move earlier than 5 us.
+* window from 9 to 10 us (CI run of commit 48354d6), this one moved the
+* wake-up and the ready margin by at most 5 ns and the offsets by at most
+* 0.08 mV, over ten samples at ss_n40C_1v62 and at ff_085C_1v98. Ready comes
+* at most 3 us after enable at 1 us, so the window must not move earlier.
 meas tran t_enable when v(enable)=$&half rise=1
-meas tran bp_final avg v(vbp) from=6u to=7u
-meas tran lp_final avg v(vlp) from=6u to=7u
+meas tran bp_final avg v(vbp) from=5u to=6u
+meas tran lp_final avg v(vlp) from=5u to=6u
 let ebp = abs(v(vbp)-bp_final)
 let elp = abs(v(vlp)-lp_final)
 
@@ -43,8 +43,8 @@ let t_ready = -1
 meas tran t_bp when ebp=2m cross=last
 meas tran t_lp when elp=2m cross=last
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran ebp_late max ebp from=$&t_enable to=7u
-meas tran elp_late max elp from=$&t_enable to=7u
+meas tran ebp_late max ebp from=$&t_enable to=6u
+meas tran elp_late max elp from=$&t_enable to=6u
 if t_bp < t_enable and ebp_late < 2m
   let t_bp = t_enable
 end

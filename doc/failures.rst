@@ -558,3 +558,61 @@ input range of its pairs, and the X follower offsets of the mismatch run
 The cure lies in the FDCCII (input headroom at ss or follower matching) and
 needs the cell redrawn. The row lp_thd_mismatch_slow stays in
 ``signoff/pending`` with its three attempts.
+
+Wake-up, ready and output offsets two to three sigma from their limits (open)
+------------------------------------------------------------------------------
+
+Every sample of ``make mismatch`` on commit be18722 (30 fixed-seed samples at
+each corner, wake bench, FDCCII extracted, the other blocks schematic) meets
+the wake-up, ready and offset limits, but the spread is too wide for another
+draw of the same size to be sure to hold. Mean, sigma and the distance of the
+limit from the mean in sigma, over the 30 samples of each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - wake-up (limit 3 us)
+     - 2.402 us, 0.065 us, 9.2
+     - 2.433 us, 0.185 us, 3.1
+     - 2.399 us, 0.046 us, 13.2
+   * - ready after settle (limit 0)
+     - 545 ns, 65 ns, 8.4
+     - 514 ns, 185 ns, 2.8
+     - 549 ns, 46 ns, 12.0
+   * - BP offset (project limit 50 mV)
+     - 0.6 mV, 15.7 mV, 3.2
+     - 4.0 mV, 17.4 mV, 2.6
+     - 9.5 mV, 14.5 mV, 2.8
+   * - LP offset (project limit 50 mV)
+     - 2.6 mV, 14.2 mV, 3.3
+     - 16.4 mV, 15.0 mV, 2.2
+     - -1.7 mV, 13.7 mV, 3.5
+
+The slow tail of the wake-up at ss_n40C_1v62 comes from what the offset
+stores leave at release. A copy of the wake deck of sample 2 (wake-up
+2.773 us), run with more nodes saved (a scratch deck, not committed), shows
+3.2 mV to 5.1 mV left across the 20 kOhm sense resistors just before release,
+so 0.16 uA and 0.26 uA that the precharge path carried and the filter now
+has to carry: node LP moves from 3.5 mV to 20.1 mV above VCM and node BP from
+5.7 mV to -0.6 mV, and the outputs take until 3.77 us to come within 2 mV.
+In sample 22 (wake-up 1.95 us) the nodes move by under 3 mV. The voltage left
+across the sense resistor is the sense amplifier's own offset. From the kit's
+mismatch figures in design review R4 (pfet_01v8_lvt 10.9 mV um,
+nfet_01v8_lvt 5.5 mV um), an estimate that was not simulated gives about
+0.9 mV from the 10/4 input pair and about 2 mV from the 4/8 PMOS loads
+referred to the input, so about 0.1 uA of sigma per store. A cure needs the
+sense amplifier's offset referred to current made smaller without losing the
+loop's phase margin (cal_loop_pm is 61.2 degrees at worst against 60): a
+larger sense resistor with the loop compensated again, or degenerated or
+larger loads.
+
+The output offsets have a sigma of 14 mV to 17 mV at every corner, the same
+order as the X follower offsets of the FDCCII (sigma 10 mV to 18 mV at ss,
+iq bench), which the pins carry, since VBP and VLP are X- follower outputs.
+That cure lies in the FDCCII's follower matching, the same rework of the
+cell as the LP THD at ss. Neither cure was tried. The item stands in
+``signoff/pending`` as sigma_margins.

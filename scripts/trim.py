@@ -16,11 +16,6 @@ CODES = range(16)
 DECK = "benches/trim.sp"
 OP_VOLTAGES = "trim_op.txt"
 
-# Nodes of the trim decode: the pins, the select lines and the decoder. They
-# swing rail to rail with the code, so a nodeset taken at one code would
-# start the next code's operating point from the wrong rail.
-DECODE_NODES = r"t[0-3]|xdut\.sb?\d+|xdut\.xctl\..+"
-
 # first code run, and the codes either side of the estimate run next
 PROBE = 7
 MARGIN = 0.5

@@ -170,9 +170,3 @@ def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
     with pytest.raises(trim.spice.SpiceError):
         trim.f0_evaluator(env, ROOT)([7], 27.0, 1.8)
 
-
-def test_decode_nodes_are_those_that_follow_the_code():
-    import re
-    decode = ["t0", "t3", "xdut.s8", "xdut.sb15", "xdut.xctl.low3", "xdut.xctl.xd11.mid"]
-    analog = ["vbp", "xdut.bp", "xdut.xpchg.xsb.vh", "xdut.xr1.n3", "xt.t0", "t4", "xdut.sbias", "xdut.s8.x"]
-    assert [node for node in decode + analog if re.fullmatch(trim.DECODE_NODES, node)] == decode
