@@ -616,3 +616,29 @@ iq bench), which the pins carry, since VBP and VLP are X- follower outputs.
 That cure lies in the FDCCII's follower matching, the same rework of the
 cell as the LP THD at ss. Neither cure was tried. The item stands in
 ``signoff/pending`` as sigma_margins.
+
+Trim range too narrow for the mismatch run at the slow corner (open)
+----------------------------------------------------------------------
+
+The specification's f0_trimmed holds at each corner with nominal devices, but
+in ``make mismatch`` on commit be18722 the trim search of the tone bench (30
+fixed-seed samples at each corner, FDCCII extracted, the other blocks
+schematic) ended at code 0, the end of the range, in every sample at
+ss_n40C_1v62, and 10 of those 30 samples sit below the 970 kHz limit (least
+939.6 kHz in sample 17; mean 974.8 kHz, sigma 13.9 kHz). At ff_085C_1v98,
+14 of 30 samples ended at code 15, the other end, still within the limit
+(987.7 kHz to 1011.2 kHz). The bench printed no f0 then; the figures were
+read from the search's own log lines (``code N at 27 C 1.8 V gives F kHz``)
+of each run, and the tone bench now prints ``f0_trim_khz``. With the code
+held, f0_drift would then fall below 920 kHz at 85 C and 1.62 V in the
+lowest sample (an estimate by the ratio of the nominal runs, not simulated).
+
+Cause: R = 40 kOhm x (0.76 + 0.032 code) spans a ratio of 1.63, which the
+process and passive corners already use up, and the spread of f0 over the
+samples (sigma 1.4 % at ss_n40C_1v62, where every sample ends at code 0) has
+no room left at either end.
+The cure is a wider span, re-centred, with a step that still trims within
++/-3 % (more taps, or a larger step with a finer last bit), and then the
+whole trim flow again: rtrim, the search's R law, the ac deck's nominal
+response and the crossings. It was not tried. The row f0_trimmed_mismatch of
+``signoff/mismatch/mismatch.toml`` stands in ``signoff/pending``.

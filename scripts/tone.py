@@ -14,7 +14,7 @@ def main():
     root = os.getcwd()
 
     # search the code first, as the IP is always used trimmed
-    code, _ = trim.search(trim.f0_evaluator(env, root))
+    code, f0_trim = trim.search(trim.f0_evaluator(env, root))
 
     # run the tone at this run's own temperature and supply
     header = Path(env["SIGNOFF_HEADER"]).read_text()
@@ -22,6 +22,7 @@ def main():
     figures = spice.run("RUDDER-QUAD tone", header, env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"],
                         f"tone_code{code}", ["bp_gain_db"], root)
     print(f"tone_code = {code}")
+    print(f"f0_trim_khz = {f0_trim:.3f}")
     print(f"bp_gain_db = {figures['bp_gain_db']:.4f}")
 
 

@@ -163,23 +163,36 @@ prints it.
 
 `make mismatch` runs `signoff/mismatch/mismatch.toml`: the wake-up and ready
 after settle, the band-pass peak at every code and the trimmed tone, each over
-30 fixed-seed samples at each of the three corners. It has not run whole on
-the present circuits, because it needs about 800 core-minutes. Its wake-up
-rows ran on commit 48354d6 with `signoff sim signoff/mismatch/mismatch.toml
-wake --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 --samples 30` (FDCCII
-extracted, the other blocks schematic, 8 cores, nothing else running):
+30 fixed-seed samples at each of the three corners (FDCCII extracted, the
+other blocks schematic). It ran whole on a clean clone of commit be18722 with
+this machine's 8 cores (`make mismatch`, 108 minutes of wall time and about
+860 core-minutes: ac 505, tone 252, wake 104; single runs of other benches
+ran beside it for part of that time) and ended SIGNOFF PASS:
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
-| wake_up_mismatch | 2.772 us | at most 3 | ss_n40C_1v62 sample 2 | 1.9517 to 2.772 (90 runs) | met |
-| ready_after_settle_mismatch | 175.62 ns | at least 0 | ss_n40C_1v62 sample 2 | 175.62 to 996 (90 runs) | met |
+| wake_up_mismatch | 2.7734 us | at most 3 | ss_n40C_1v62 sample 2 | 1.9515 to 2.7734 (90 runs) | met |
+| ready_after_settle_mismatch | 174.22 ns | at least 0 | ss_n40C_1v62 sample 2 | 174.22 to 996.11 (90 runs) | met |
+| bp_peak_gain_mismatch | -0.38006 dB | at least -0.6, at most 0.6 | ss_n40C_1v62 sample 11 | -0.38006 to 0.33422 (90 runs x 16 codes) | met |
+| tone_bp_mismatch | -0.3173 dB | at least -1.5, at most 1.5 | ff_085C_1v98 sample 24 | -0.3173 to 0.2272 (90 runs) | met |
 
-The worst wake-up per corner is 2.594 us (tt_027C_1v80, sample 11),
-2.772 us (ss_n40C_1v62, sample 2) and 2.495 us (ff_085C_1v98, sample 19).
-The band-pass peak at every code and the trimmed tone over the samples were
-not run on the present circuits; the last whole run of those rows was on
-commit 0523cdc, at tt_027C_1v80 only (-0.44 dB to +0.30 dB at the 16 codes,
-and the tone over 10 samples). Both stand in `signoff/pending`.
+Over the samples of each corner, the band-pass peak is at least 6.3 sigma
+from its limits (ss_n40C_1v62, code 15) and the tone at least 21.9 sigma.
+The wake-up and ready after settle are 9.2 and 8.4 sigma from their limits
+at tt_027C_1v80 and 13.2 and 12.0 at ff_085C_1v98, but only 3.1 and 2.8 at
+ss_n40C_1v62 (sigma 0.185 us), and the output offsets that the wake bench
+prints have a sigma of 14 mV to 17 mV at every corner: both stand open as
+sigma_margins in `signoff/pending`.
+
+The row f0_trimmed_mismatch was added after that run. Its figures come from
+the trim search's log lines of the same tone runs: every sample at
+ss_n40C_1v62 ends at code 0 and 10 of 30 lie below 970 kHz (least 939.6 kHz,
+sample 17), so the next `make mismatch` fails that row until the trim range
+is widened. It stands in `signoff/pending`, and doc/failures.rst gives the
+cause. After be18722 the wake deck went from 7 us to 6 us (figures within
+5 ns and 0.08 mV over ten samples at ss_n40C_1v62 and ff_085C_1v98), the
+tone bench prints the f0 that it trims to, and an unused constant left the
+trim script; `make mismatch` was not run again.
 
 ## Documents
 
