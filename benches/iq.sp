@@ -45,10 +45,11 @@ save v(vbp) v(vlp) v(vcm) v(vin) v(xdut.bp) v(xdut.lp) v(xdut.notch) v(xdut.abp)
 * Start from power-down and wake the filter as the sequencer does. The
 * operating point is taken with EN low, and the active currents come from the
 * transient only, because a failed operating point turns silently into a
-* transient one. Release comes 2.9 us in, and the outputs settle within
-* 4 us: from 10 us down to 7 us the figures of the three corners and ten
-* samples at tt_027C_1v80 moved by at most 0.04 mV and 0.003 %.
-tran 2n 7u 0 10n
+* transient one. A 7 us run gave the same figures within 0.04 mV, but with
+* the planted swap of the sense inputs the outputs at tt_027C_1v80 and
+* ss_n40C_1v62 still moved at 7 us, the bench gave no value and the fault
+* went uncaught (CI run of commit 4396d87), so the run keeps its 10 us.
+tran 2n 10u 0 10n
 
 * output offsets from VCM, last microsecond against the one before
 let settled = 1
@@ -58,10 +59,10 @@ let bp_offset = 9
 let lp_offset = 9
 let bp_early = 9
 let lp_early = 9
-meas tran bp_offset avg ebp from=6u to=7u > /dev/null
-meas tran lp_offset avg elp from=6u to=7u > /dev/null
-meas tran bp_early avg ebp from=5u to=6u > /dev/null
-meas tran lp_early avg elp from=5u to=6u > /dev/null
+meas tran bp_offset avg ebp from=9u to=10u > /dev/null
+meas tran lp_offset avg elp from=9u to=10u > /dev/null
+meas tran bp_early avg ebp from=8u to=9u > /dev/null
+meas tran lp_early avg elp from=8u to=9u > /dev/null
 if abs(bp_offset) > 1 or abs(lp_offset) > 1 or abs(bp_early) > 1 or abs(lp_early) > 1
   echo "error: output offset not measured"
   quit 1
@@ -104,7 +105,7 @@ let x_c_xn = v(xdut.clp) - (vcm - vcm + v(xdut.lp))
 foreach cell a b c
   foreach stage xp xn
     let follower = 9
-    meas tran follower avg x_{$cell}_{$stage} from=6u to=7u > /dev/null
+    meas tran follower avg x_{$cell}_{$stage} from=9u to=10u > /dev/null
     if abs(follower) > 1
       echo "error: {$cell} {$stage} follower offset not measured"
       quit 1
@@ -131,11 +132,11 @@ foreach cell a b c
     let src_early = -1
     let snk_early = -1
     let out_late = 1
-    meas tran src_late avg isrc from=6u to=7u > /dev/null
-    meas tran snk_late avg isnk from=6u to=7u > /dev/null
-    meas tran src_early avg isrc from=5u to=6u > /dev/null
-    meas tran snk_early avg isnk from=5u to=6u > /dev/null
-    meas tran out_late avg iout from=6u to=7u > /dev/null
+    meas tran src_late avg isrc from=9u to=10u > /dev/null
+    meas tran snk_late avg isnk from=9u to=10u > /dev/null
+    meas tran src_early avg isrc from=8u to=9u > /dev/null
+    meas tran snk_early avg isnk from=8u to=9u > /dev/null
+    meas tran out_late avg iout from=9u to=10u > /dev/null
     if src_late <= 0 or snk_late <= 0 or src_early <= 0 or snk_early <= 0 or abs(out_late) >= 1
       echo "error: no current measured in {$cell} {$stage}"
       quit 1
