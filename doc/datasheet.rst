@@ -162,6 +162,14 @@ and then runs the codes either side of the estimate in one deck. It picks the
 code nearest 1 MHz, exactly as a search over every code would, and ends at
 code 6 at tt, 0 at ss and 14 at ff.
 
+The range is not wide enough for the mismatch run. In ``make mismatch`` on
+commit be18722 (30 fixed-seed samples at each corner, FDCCII extracted, the
+other blocks schematic) the search ended at code 0 in every sample at
+ss_n40C_1v62, and 10 of the 30 ended below 970 kHz (least 939.6 kHz); at
+ff_085C_1v98, 14 of 30 ended at code 15, within the limit. Until the span is
+widened, a part from the slow corner can trim up to about 6 % low. This
+stands open in ``signoff/pending`` (f0_trimmed_mismatch).
+
 Results
 -------
 

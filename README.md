@@ -53,12 +53,12 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit 48354d6 on a fresh clone (`.ci/run` with an
-empty HOME, 37 minutes 22 seconds): `signoff run signoff/fdccii.toml` ended
+Figures of the CI run of commit 42e7b20 on a fresh clone (`.ci/run` with an
+empty HOME, 26 minutes 6 seconds): `signoff run signoff/fdccii.toml` ended
 SIGNOFF PASS, and `signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN
-with the four planted faults caught. The one open row is
-lp_thd_mismatch_slow, the LP THD over the 10 samples at ss_n40C_1v62, which
-misses -46 dBc in sample 8 after three recorded attempts (its entry in
+with the three planted faults of the whole filter caught. The one open row
+is lp_thd_mismatch_slow, the LP THD over the 10 samples at ss_n40C_1v62,
+which misses -46 dBc in sample 8 after three recorded attempts (its entry in
 `signoff/pending`, the records in `doc/records/` and the design failure
 "LP THD past -46 dBc in a mismatch sample at ss_n40C_1v62" in
 `doc/failures.rst`). Every row of the whole filter ran on the extracted
@@ -70,45 +70,54 @@ ff_085C_1v98 for the rows whose names end in `_corners` or `_slow`. Two
 stretch rows are missed and only noted by the run: wake_up_fast and
 bp_noise. The datasheet is `doc/datasheet.rst`.
 
+Every row below is met on this seed, but not every one with room for
+another draw of the same size: over the samples, x_iq_mismatch, bp_offset
+and lp_offset sit 2.95, 3.19 and 3.35 sigma from their limits at
+tt_027C_1v80, the offsets at ss_n40C_1v62 2.7 to 2.9 sigma, and the 30
+samples of `make mismatch` put the wake-up and ready after settle at
+ss_n40C_1v62 3.1 and 2.8 sigma from theirs. These stand open as
+sigma_margins in `signoff/pending`, and f0_trimmed fails over the samples
+at ss_n40C_1v62 (row f0_trimmed_mismatch of `make mismatch`, below).
+
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
 | f0_trimmed | 976.41 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 976.41 to 987.72 (3 runs) | met |
 | f0_drift | 944 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 944 to 1015.2 (12 runs) | met |
 | bp_peak_gain | -0.27289 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.27289 to 0.2664 (48 runs) | met |
-| wake_up | 2.4362 us | at most 3 | ss_n40C_1v62 | 2.3577 to 2.4362 (3 runs) | met |
+| wake_up | 2.436 us | at most 3 | ss_n40C_1v62 | 2.358 to 2.436 (3 runs) | met |
 | x_iq_corners | 2.7865 % | at most 25 | ff_085C_1v98 | 0.11125 to 2.7865 (3 runs) | met |
 | x_iq_mismatch | 23.115 % | at most 25 | tt_027C_1v80 sample 21 | 4.495 to 23.115 (30 runs) | met |
 | lp_thd | -50.427 dBc | at most -46 | ss_n40C_1v62 | -76.43 to -50.427 (3 runs) | met |
 | i_active | 978.45 uA | at most 1000 | tt_027C_1v80 |  | met |
 | i_powerdown | 0.16956 uA | at most 1 | ff_085C_1v98 |  | met |
 | ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.325 to 94.325 (3 runs) | met |
-| ready_after_settle | 511.51 ns | at least 0 | ss_n40C_1v62 | 511.51 to 589.98 (3 runs) | met |
+| ready_after_settle | 511.63 ns | at least 0 | ss_n40C_1v62 | 511.63 to 589.63 (3 runs) | met |
 | response_typ | 0.66806 dB | at most 1 | tt_027C_1v80 |  | met |
 | tone_bp | -0.2753 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2753 to 0.1147 (3 runs) | met |
 | x_loop_pm | 61.459 deg | at least 60 | ff_085C_1v98 | 61.459 to 77.165 (3 runs) | met |
 | bias_loop_pm | 63.947 deg | at least 60 | ff_085C_1v98 | 63.947 to 81.302 (3 runs) | met |
-| bias_startup | 1.9589 us | at most 5 | ff_085C_1v98 | 1.9097 to 1.9589 (3 runs) | met |
+| bias_startup | 1.9588 us | at most 5 | ff_085C_1v98 | 1.9097 to 1.9588 (3 runs) | met |
 | model_f0 | 2.1407 % | at least -3, at most 3 | ss_n40C_1v62 | 1.9508 to 2.1407 (3 runs) | met |
 | seq_bench | 0  | at most 0 | tt_027C_1v80 |  | met |
 | seq_reset | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_violations | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_setup_slack | 23.08 ns | at least 0 | tt_027C_1v80 |  | met |
 | flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 |  | met |
-| wake_up_fast | 2.4362 us | at most 1.5 | ss_n40C_1v62 | 2.3577 to 2.4362 (3 runs) | missed (stretch) |
+| wake_up_fast | 2.436 us | at most 1.5 | ss_n40C_1v62 | 2.358 to 2.436 (3 runs) | missed (stretch) |
 | bp_noise | 1079.7 uV | at most 150 | ff_085C_1v98 | 938.14 to 1079.7 (3 runs) | missed (stretch) |
 | bp_offset | 29.573 mV | at least -50, at most 50 | tt_027C_1v80 sample 18 | -25.558 to 29.573 (30 runs) | met |
 | lp_offset | 24.768 mV | at least -50, at most 50 | tt_027C_1v80 sample 25 | -24.643 to 24.768 (30 runs) | met |
-| lp_thd_mismatch | -66.109 dBc | at most -46 | tt_027C_1v80 sample 26 | -76.553 to -66.109 (30 runs) | met |
+| lp_thd_mismatch | -66.1 dBc | at most -46 | tt_027C_1v80 sample 26 | -76.631 to -66.1 (30 runs) | met |
 | bp_offset_corners | 10.922 mV | at least -50, at most 50 | ff_085C_1v98 | 1.9195 to 10.922 (3 runs) | met |
 | lp_offset_corners | 12.902 mV | at least -50, at most 50 | ss_n40C_1v62 | -6.2888 to 12.902 (3 runs) | met |
 | i_wake_mean | 937.66 uA | at most 1000 | tt_027C_1v80 |  | met |
 | cal_loop_pm | 61.196 deg | at least 60 | ff_085C_1v98 | 61.196 to 62.993 (3 runs) | met |
-| overload_recovery | 1.8438 us | at most 3 | ss_n40C_1v62 | 1.3019 to 1.8438 (3 runs) | met |
-| wake_up_mismatch_corners | 2.772 us | at most 3 | ss_n40C_1v62 sample 2 | 2.3122 to 2.772 (20 runs) | met |
-| ready_after_settle_mismatch_corners | 175.62 ns | at least 0 | ss_n40C_1v62 sample 2 | 175.62 to 635.45 (20 runs) | met |
-| bp_offset_mismatch_corners | -28.713 mV | at least -50, at most 50 | ss_n40C_1v62 sample 2 | -28.713 to 22.963 (20 runs) | met |
-| lp_offset_mismatch_corners | 31.822 mV | at least -50, at most 50 | ss_n40C_1v62 sample 3 | -22.906 to 31.822 (20 runs) | met |
-| lp_thd_mismatch_slow | -44.686 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.532 to -44.686 (10 runs) | missed |
+| overload_recovery | 1.8449 us | at most 3 | ss_n40C_1v62 | 1.3019 to 1.8449 (3 runs) | met |
+| wake_up_mismatch_corners | 2.7712 us | at most 3 | ss_n40C_1v62 sample 2 | 2.3094 to 2.7712 (20 runs) | met |
+| ready_after_settle_mismatch_corners | 176.47 ns | at least 0 | ss_n40C_1v62 sample 2 | 176.47 to 638.29 (20 runs) | met |
+| bp_offset_mismatch_corners | -28.715 mV | at least -50, at most 50 | ss_n40C_1v62 sample 2 | -28.715 to 23.003 (20 runs) | met |
+| lp_offset_mismatch_corners | 31.817 mV | at least -50, at most 50 | ss_n40C_1v62 sample 3 | -22.948 to 31.817 (20 runs) | met |
+| lp_thd_mismatch_slow | -44.687 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.532 to -44.687 (10 runs) | missed |
 | z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
 
 The rows of `signoff/mismatch/mismatch.toml` repeat the wake-up, the trim
@@ -133,16 +142,21 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone of commit
-48354d6 with an empty HOME it took 37 minutes 22 seconds on this 8-core
-machine, with nothing else running (2026-12-26). Its simulation runs add up to
-about 265 core-minutes: wake 54 (23 runs), thd 53 (43), trim 45 (15),
-iq 27 (33), overload 14, stab 14, ac 13, model 12, startup 10, tone 10, the
-rest 7, and the planted faults 6. Each run is counted from the first file
-of its folder to its last write under `build/signoff/*/`. CI is still over
-the 30 minutes and the 200 core-minutes that it aims at, so on a 2-core
-machine it would take about two hours and a quarter. The run of commit
-8e36ba2 took 50 minutes 40 seconds and 348 core-minutes, with 30 fewer runs
-(the 20 wake and 10 thd samples at ss_n40C_1v62 and ff_085C_1v98 are new).
+42e7b20 with an empty HOME it took 26 minutes 6 seconds on this 8-core
+machine, with nothing else running (2026-12-26): 22 minutes 45 seconds for
+the rows of the whole filter, 2 minutes 19 seconds for its planted faults and
+about a minute for the rest. Its simulation runs add up to about 185
+core-minutes: thd 33.2 (43 runs), trim 33.0 (15), iq 27.2 (33), wake 22.6
+(23), stab 14.2, ac 13.6, model 10.8, tone 8.4, overload 7.5, startup 4.0,
+noise 3.0, flow 1.9, supply 1.4, seqbench 0.3, the planted faults 4.0 and
+the FDCCII's own rows 0.2. Each run is counted from the first file of its folder to its
+last write under `build/signoff/*/`. That is within the 30 minutes and the
+200 core-minutes that CI aims at, so on a 2-core machine it would take
+about 95 minutes. The run of commit 48354d6 took 37 minutes
+22 seconds and about 265 core-minutes with the same rows, samples and
+corners; the transients now use KLU, the wake and start-up runs are
+shorter, and the trim search and the ac bench start their later operating
+points from nodesets of the first.
 
 Longer sweeps are make targets outside CI: `make mismatch` (the rows over
 the mismatch run that repeat the wake-up, the band-pass peak at every code or
