@@ -4,9 +4,9 @@
 The deck takes an operating point at each of the 16 trim codes. From nothing
 each one takes about 8 s of gmin stepping; from nodesets of the first it
 takes about 1 s. So a first deck solves the calibration operating point alone
-and writes its node voltages, and the whole deck then runs from them (all but
-the nodes of the trim decode, which follow the code). The figures are those of
-the deck run alone, to the simulator's tolerance.
+and writes its node voltages, and the whole deck then runs from all of them.
+Seven of the 15 code steps still fall back to gmin stepping at tt_027C_1v80.
+The figures are those of the deck run alone, to the simulator's tolerance.
 """
 
 import os
@@ -16,7 +16,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
-import trim  # noqa: E402
 
 DECK = "benches/ac.sp"
 OP_VOLTAGES = "ac_op.txt"
@@ -25,16 +24,7 @@ CODES = 16
 # figure: how many times the deck prints it
 FIGURES = {"resp_err_db": 1, "bp_f0_khz": 1, "lp_dc_db": 1, "bp_peak_db": CODES}
 
-OP_CONTROL = f"""\
-.control
-set num_threads=1
-alter vpr dc=$&vpre
-op
-set wr_singlescale
-set wr_vecnames
-wrdata {OP_VOLTAGES} all
-.endc
-"""
+OP_CONTROL = spice.op_control(OP_VOLTAGES, "alter vpr dc=$&vpre\n")
 
 
 def op_body(body):
@@ -78,7 +68,7 @@ def main():
     op_file.unlink(missing_ok=True)
     spice.run("RUDDER-QUAD operating point", header, env["SIGNOFF_NETLIST"], op_body(body), workdir,
               "ac_op", [], root)
-    seeds = "".join(line + "\n" for line in spice.nodesets(op_file))
+    seeds = spice.nodesets(op_file)
 
     # the whole deck from it
     spice.run("RUDDER-QUAD small-signal response", header, env["SIGNOFF_NETLIST"], body, workdir, "ac",

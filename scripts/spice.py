@@ -123,16 +123,27 @@ def nodesets(path, leave_out=None):
     return result
 
 
-def run(title, header, netlist, body, workdir, stem, names, root, seeds=""):
+def op_control(path, before=""):
+    """Return a control section that solves the operating point and writes every vector to path.
+
+    before: control lines run ahead of the operating point. The file is what
+    nodesets() reads.
+    """
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"{before}op\nwrdata {path} all\n.endc\n")
+
+
+def run(title, header, netlist, body, workdir, stem, names, root, seeds=()):
     """Write a deck, run ngspice in batch and return the named figures.
 
-    seeds: .nodeset lines put before the bench's body.
+    seeds: .nodeset lines, as nodesets() returns them, put before the bench's body.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(root=root))
     deck = workdir / f"{stem}.sp"
-    deck.write_text(f"{title}\n{header}.include {netlist}\n{seeds}{expand_root(body, root)}")
+    nodeset_text = "".join(line + "\n" for line in seeds)
+    deck.write_text(f"{title}\n{header}.include {netlist}\n{nodeset_text}{expand_root(body, root)}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{stem}.log").write_text(log)

@@ -46,15 +46,7 @@ OUTPUTS += ["yp.txt", "yn.txt", "rx.txt"]
 # converge from in under ten iterations.
 OP_VOLTAGES = "op_voltages.txt"
 OUTPUTS += [OP_VOLTAGES]
-OP_CONTROL = """\
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-wrdata %s all
-.endc
-""" % OP_VOLTAGES
+OP_CONTROL = spice.op_control(OP_VOLTAGES)
 
 
 class StabError(Exception):
@@ -440,8 +432,9 @@ def main():
 
     # run every injection from that operating point
     log("running the injections at corner %s" % corner)
-    body = BENCH + "\n".join(guesses) + "\n" + control(POINTS_PER_DECADE)
-    spice.run("FDCCII and offset-store loop stability", header, broken, body, workdir, "stab", [], root)
+    body = BENCH + control(POINTS_PER_DECADE)
+    spice.run("FDCCII and offset-store loop stability", header, broken, body, workdir, "stab", [], root,
+              guesses)
 
     for name, value in figures(workdir).items():
         print("%s = %.6g" % (name, value))

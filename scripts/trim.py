@@ -142,9 +142,9 @@ def f0_evaluator(env, root):
         op_file.unlink(missing_ok=True)
         figures = spice.run("RUDDER-QUAD trim f0 per code", spice.header_at(header, at_temp, at_vdd),
                             env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, names, root,
-                            seeds.get((at_temp, at_vdd), ""))
+                            seeds.get((at_temp, at_vdd), ()))
         if (at_temp, at_vdd) not in seeds:
-            seeds[(at_temp, at_vdd)] = "".join(line + "\n" for line in spice.nodesets(op_file))
+            seeds[(at_temp, at_vdd)] = spice.nodesets(op_file)
 
         table = f0_figures(figures, codes)
         for code, f0 in table.items():

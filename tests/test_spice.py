@@ -115,3 +115,10 @@ def test_garbled_operating_point_fails(tmp_path, case):
 def test_nodes_left_out_by_name(tmp_path):
     lines = spice.nodesets(write_op(tmp_path), r"xdut\.x[a-c]\..+|vdd")
     assert lines == [".nodeset v(xdut.bp)=0.90125"]
+
+
+def test_operating_point_control_writes_what_nodesets_reads():
+    control = spice.op_control("op.txt", "alter vpr dc=1.8\n")
+    assert control.startswith(".control\n") and control.endswith(".endc\n")
+    assert "set wr_singlescale\nset wr_vecnames\n" in control
+    assert control.index("alter vpr dc=1.8\nop\n") < control.index("wrdata op.txt all\n")

@@ -142,7 +142,7 @@ def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypa
     from test_spice import write_op
     calls = []
 
-    def run(title, header, netlist, body, workdir, stem, names, root, seeds=""):
+    def run(title, header, netlist, body, workdir, stem, names, root, seeds=()):
         calls.append((header.count(".temp 27\n"), seeds))
         write_op(Path(workdir), name=trim.OP_VOLTAGES)
         return {name: 900.0 + 10 * len(calls) for name in names}
@@ -158,7 +158,7 @@ def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypa
     f0_at([8], 27.0, 1.8)
     assert [at_search for at_search, _ in calls] == [1, 1, 0, 1]
     assert [bool(seeds) for _, seeds in calls] == [False, True, False, True]
-    assert ".nodeset v(xdut.bp)=0.90125\n" in calls[1][1]
+    assert ".nodeset v(xdut.bp)=0.90125" in calls[1][1]
 
 
 def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
