@@ -53,8 +53,9 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit 42e7b20 on a fresh clone (`.ci/run` with an
-empty HOME, 26 minutes 6 seconds): `signoff run signoff/fdccii.toml` ended
+Figures of the CI run of commit 4e9b3a5 on a fresh clone (`.ci/run` with an
+empty HOME, 25 minutes 20 seconds; every worst figure below is also that of
+the CI run of commit 42e7b20): `signoff run signoff/fdccii.toml` ended
 SIGNOFF PASS, and `signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN
 with the three planted faults of the whole filter caught. The one open row
 is lp_thd_mismatch_slow, the LP THD over the 10 samples at ss_n40C_1v62,
@@ -142,17 +143,19 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone of commit
-42e7b20 with an empty HOME it took 26 minutes 6 seconds on this 8-core
-machine, with nothing else running (2026-12-26): 22 minutes 45 seconds for
-the rows of the whole filter, 2 minutes 19 seconds for its planted faults and
-about a minute for the rest. Its simulation runs add up to about 185
-core-minutes: thd 33.2 (43 runs), trim 33.0 (15), iq 27.2 (33), wake 22.6
-(23), stab 14.2, ac 13.6, model 10.8, tone 8.4, overload 7.5, startup 4.0,
-noise 3.0, flow 1.9, supply 1.4, seqbench 0.3, the planted faults 4.0 and
-the FDCCII's own rows 0.2. Each run is counted from the first file of its folder to its
-last write under `build/signoff/*/`. That is within the 30 minutes and the
-200 core-minutes that CI aims at, so on a 2-core machine it would take
-about 95 minutes. The run of commit 48354d6 took 37 minutes
+4e9b3a5 with an empty HOME it took 25 minutes 20 seconds on this 8-core
+machine, with nothing else running (2026-12-26): 22 minutes 2 seconds for
+the rows of the whole filter, 2 minutes 18 seconds for its planted faults and
+about a minute for the rest. Its simulation runs add up to about 179
+core-minutes: trim 33.5 (15 runs), thd 32.6 (43), iq 25.9 (33), wake 22.9
+(23), ac 12.9, stab 12.1, model 10.5, overload 7.7, tone 7.0, startup 3.6,
+noise 2.9, flow 1.7, supply 1.4, seqbench 0.2, the planted faults 4.0 and
+the FDCCII's own rows 0.2. Each run is counted from the first file of its
+folder to its last write under `build/signoff/*/`. That is within the 30
+minutes and the 200 core-minutes that CI aims at, so on a 2-core machine it
+would take about 95 minutes. The run of commit 42e7b20, before the last
+clean-up of the scripts, took 26 minutes 6 seconds and about 185
+core-minutes. The run of commit 48354d6 took 37 minutes
 22 seconds and about 265 core-minutes with the same rows, samples and
 corners; the transients now use KLU, the wake and start-up runs are
 shorter, and the trim search and the ac bench start their later operating
