@@ -50,13 +50,14 @@ let elp = abs(hlp-db(1/den))
 meas ac ebp_max max ebp from=100k to=3meg
 meas ac elp_max max elp from=100k to=3meg
 meas ac peak max hbp
-meas ac f0 when vp(vbp)=0
 let resp_err_db = max(ebp_max, elp_max)
-let bp_f0_khz = f0/1e3
 let lp_dc_db = hlp[0]
 echo "resp_err_db = $&resp_err_db"
-echo "bp_f0_khz = $&bp_f0_khz"
 echo "lp_dc_db = $&lp_dc_db"
+
+* band-pass response for f0 at its peak, taken by ac.py
+set bp_file = "ac_bp_code_{$&code}.txt"
+wrdata $bp_file hbp
 
 * band-pass peak at every code
 * The sweep runs on the code 8 path only, and model.py and the datasheet
@@ -98,6 +99,7 @@ if $&code = 8
             end
             echo "code $trim_code"
             echo "bp_peak_db = $&peak"
+            wrdata ac_bp_code_{$trim_code}.txt hbp
           end
           destroy all
         end

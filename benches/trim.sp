@@ -1,4 +1,4 @@
-RUDDER-QUAD band-pass f0 at each trim code
+RUDDER-QUAD band-pass response at each trim code
 .include design/rudder_quad.sp
 .include benches/fixture.sp
 .include benches/store_hold.sp
@@ -63,17 +63,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vpr dc=0
   destroy all
 
-  * band-pass f0 on the grid of the ac deck's full sweep, cut to the decade
-  * around 1 MHz that holds f0 at every code and corner (600 kHz to 1.7 MHz)
+  * band-pass response on the grid of the ac deck's full sweep, cut to the
+  * decade around 1 MHz that holds f0 at every code and corner (600 kHz to
+  * 1.7 MHz); trim.py takes f0 at its peak
   ac dec 200 316.227766017k 3.16227766017meg
-  let f0 = -1
-  meas ac f0 when vp(vbp)=0
-  if f0 < 0
-    echo "error: no band-pass phase crossing at code $code"
-    quit 1
-  end
-  let bp_f0_khz = f0/1e3
-  echo "bp_f0_khz_code_$code = $&bp_f0_khz"
+  let hbp = vdb(vbp)-vdb(vin)
+  wrdata trim_bp_code_{$code}.txt hbp
   destroy all
 end
 .endc

@@ -15,14 +15,16 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bandpass  # noqa: E402
 import spice  # noqa: E402
 
 DECK = "benches/ac.sp"
+CODE = 8
 OP_VOLTAGES = "ac_op.txt"
 CODES = 16
 
 # figure: how many times the deck prints it
-FIGURES = {"resp_err_db": 1, "bp_f0_khz": 1, "lp_dc_db": 1, "bp_peak_db": CODES}
+FIGURES = {"resp_err_db": 1, "lp_dc_db": 1, "bp_peak_db": CODES}
 
 OP_CONTROL = spice.op_control(OP_VOLTAGES, "alter vpr dc=$&vpre\n")
 
@@ -56,6 +58,11 @@ def printed_figures(text):
     return lines
 
 
+def response_file(workdir, code=CODE):
+    """Return the band-pass response that the deck writes for a code."""
+    return Path(workdir) / f"ac_bp_code_{code}.txt"
+
+
 def main():
     env = spice.signoff_env()
     root = os.getcwd()
@@ -70,11 +77,14 @@ def main():
               "ac_op", [], root)
     seeds = spice.nodesets(op_file)
 
-    # the whole deck from it
+    # the whole deck from it, and f0 at the peak of its code 8 response
+    for code in range(CODES):
+        response_file(workdir, code).unlink(missing_ok=True)
     spice.run("RUDDER-QUAD small-signal response", header, env["SIGNOFF_NETLIST"], body, workdir, "ac",
-              ["resp_err_db", "bp_f0_khz", "lp_dc_db", "bp_peak_db"], root, seeds)
+              list(FIGURES), root, seeds)
     for line in printed_figures((workdir / "ac.log").read_text()):
         print(line)
+    print(f"bp_f0_khz = {bandpass.f0_khz(response_file(workdir)):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 """Datasheet curves from the decks of a sign-off run."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bandpass  # noqa: E402
 import spice  # noqa: E402
 
 import matplotlib
@@ -99,20 +99,15 @@ def responses(run, out):
 
 
 def f0_codes(run, out):
-    """Band-pass f0 against the trim code at the three corners."""
+    """Band-pass f0, the peak of |VBP/VIN|, against the trim code at the three corners, from the ac runs."""
     fig, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        text, folder = deck(run, "ac", corner, "ac.sp")
-        text = insert_after(text, "let trim_code", [
-            "let f0code = -1",
-            "meas ac f0code when vp(vbp)=0",
-            'echo "f0code $&trim_code $&f0code"'])
-        found = run_deck(text, folder, "codes")
-        pairs = [tuple(map(float, m)) for m in re.findall(r"^f0code (\S+) (\S+)$", found, flags=re.M)]
-        if len(pairs) != 16 or any(f0 <= 0 for _, f0 in pairs):
-            raise PlotError(f"f0 missing at some code at {corner}")
-        codes, f0 = zip(*sorted(pairs))
-        axis.plot(codes, np.array(f0) / 1e3, marker="o", label=corner)
+        folder = Path(run) / "spec" / "ac" / corner
+        try:
+            f0 = [bandpass.f0_khz(folder / f"ac_bp_code_{code}.txt") for code in range(16)]
+        except bandpass.ResponseError as error:
+            raise PlotError(f"{error} at {corner}")
+        axis.plot(range(16), f0, marker="o", label=corner)
     axis.axhspan(970, 1030, color="green", alpha=0.1)
     axis.set_xlabel("trim code")
     axis.set_ylabel("band-pass f0 (kHz)")

@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ac  # noqa: E402
+import bandpass  # noqa: E402
 import probe  # noqa: E402
 import spice  # noqa: E402
 
@@ -166,39 +168,60 @@ def tone_response(samples, freq_hz, settle_ns=10000.0):
     return phasor(2) / vin, phasor(3) / vin
 
 
-def phase_crossing(phase_at, f_low, f_high, tolerance_deg=1e-3, iterations=12):
-    """Return the frequency where the band-pass phase crosses zero, by secant steps."""
-    if abs(f_high - f_low) < 1e-4 * f_low:
-        f_high = f_low * 1.01
-    points = [(f_low, phase_at(f_low)), (f_high, phase_at(f_high))]
+def peak_search(gain_at, f_start, step=0.04, least_step=0.01, tolerance=1e-4, iterations=12):
+    """Return (frequency in Hz, gain in dB, curvature in dB per (ln f)^2) of the maximum of gain_at.
+
+    Three gains spaced by step in ln f give a parabola; the search moves to
+    an end that holds the maximum, else to the vertex with a quarter of the
+    step (no less than least_step), until the vertex at least_step stays
+    within tolerance of the centre.
+    """
+    gains = {}
+
+    def point(u):
+        if u not in gains:
+            gains[u] = gain_at(math.exp(u))
+        return u, gains[u]
+
+    centre = math.log(f_start)
     for _ in range(iterations):
-        (f1, p1), (f2, p2) = points[-2], points[-1]
-        if abs(p2) < tolerance_deg:
-            return f2
-        if p2 == p1:
-            raise ModelError("band-pass phase does not move with frequency")
-        f3 = f2 - p2 * (f2 - f1) / (p2 - p1)
-        if not f_low / 4 < f3 < f_high * 4:
-            raise ModelError(f"phase search left the band at {f3:.4g} Hz")
-        points.append((f3, phase_at(f3)))
-    raise ModelError("phase search did not converge")
+        points = [point(centre - step), point(centre), point(centre + step)]
+        top = max(points, key=lambda p: p[1])[0]
+        if abs(top - math.log(f_start)) > math.log(2):
+            raise ModelError(f"peak search left the band at {math.exp(top):.4g} Hz")
+        if top != centre:
+            centre = top
+            continue
+        (u, gain), curvature = bandpass.vertex(points)
+        if abs(u - centre) < tolerance and step <= least_step:
+            return math.exp(u), gain, curvature
+        centre, step = u, max(step / 4, least_step)
+    raise ModelError("peak search did not converge")
+
+
+def q_of_curvature(curvature):
+    """Return the Q of a second-order band-pass from the curvature of its peak in dB per (ln f)^2.
+
+    Near the peak |H|^2 = 1 / (1 + 4 Q^2 u^2) with u = ln(f / f0), so the
+    gain falls by 40 / ln 10 Q^2 u^2 dB.
+    """
+    return math.sqrt(-curvature * math.log(10) / 40)
 
 
 def band_pass_f0(image, param_file, workdir, params, code=CODE):
     """Return (f0 in Hz, Q) of the model's band-pass output at a code.
 
-    f0 is the frequency where the phase of vbp against vin crosses zero, and
-    Q comes from the slope there, which is -2 Q per unit of f/f0.
+    f0 is the frequency of the peak of |vbp/vin|, and Q comes from the
+    curvature of the peak.
     """
-    def phase_at(freq):
+    def gain_at(freq):
         tone = run_model(image, param_file, Path(workdir) / "model_search.txt", "tone", freq, code=code)
-        phase = math.degrees(cmath.phase(tone_response(tone, freq)[0]))
-        log(f"model tone at {freq / 1e3:.3f} kHz, code {code}: BP phase {phase:.4f} deg")
-        return phase
+        gain = 20 * math.log10(abs(tone_response(tone, freq)[0]))
+        log(f"model tone at {freq / 1e3:.3f} kHz, code {code}: BP {gain:.6f} dB")
+        return gain
 
-    f0 = phase_crossing(phase_at, FREQ_TEST, expected(params, code)[0])
-    slope = (phase_at(f0 * 1.002) - phase_at(f0 * 0.998)) / 0.004
-    return f0, -math.radians(slope) / 2
+    f0, _gain, curvature = peak_search(gain_at, expected(params, code)[0])
+    return f0, q_of_curvature(curvature)
 
 
 def model_figures(workdir, params):
@@ -457,9 +480,11 @@ def transistor_figures(env, root):
     """Return the whole filter's band-pass f0 in kHz and LP DC gain in dB at code 8 from the ac deck."""
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     body = ac_without_loop(spice.deck_body("benches/ac.sp", {"code": CODE}))
+    response = ac.response_file(env["SIGNOFF_DIR"], CODE)
+    response.unlink(missing_ok=True)
     figures = spice.run("RUDDER-QUAD small-signal response, code 8 only", header, env["SIGNOFF_NETLIST"], body,
-                        env["SIGNOFF_DIR"], "model_ac", ["bp_f0_khz", "lp_dc_db"], root)
-    return figures["bp_f0_khz"], figures["lp_dc_db"]
+                        env["SIGNOFF_DIR"], "model_ac", ["lp_dc_db"], root)
+    return bandpass.f0_khz(response), figures["lp_dc_db"]
 
 
 def main():

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bandpass  # noqa: E402
 import spice  # noqa: E402
 
 TARGET_KHZ = 1000.0
@@ -108,18 +109,13 @@ def codes_body(body, codes):
     return "\n".join(lines) + "\n"
 
 
-def f0_figures(figures, codes):
-    """Return {code: f0 in kHz} from the deck's figures; every code must have a finite, positive f0."""
-    table = {}
-    for code in codes:
-        name = f"bp_f0_khz_code_{code}"
-        if name not in figures:
-            raise spice.SpiceError(f"no f0 for code {code}")
-        value = figures[name]
-        if not math.isfinite(value) or value <= 0:
-            raise spice.SpiceError(f"f0 of {value} kHz for code {code}")
-        table[code] = value
-    return table
+def response_file(workdir, code):
+    return Path(workdir) / f"trim_bp_code_{code}.txt"
+
+
+def f0_table(workdir, codes):
+    """Return {code: f0 in kHz}, each the peak of the response that the deck wrote for the code."""
+    return {code: bandpass.f0_khz(response_file(workdir, code)) for code in codes}
 
 
 def f0_evaluator(env, root):
@@ -137,16 +133,15 @@ def f0_evaluator(env, root):
         # point at the same temperature and supply (elsewhere they do not help)
         body = codes_body(spice.deck_body(deck, {}), codes)
         stem = f"trim_{at_temp:g}C_{at_vdd:g}V_code" + listed.replace(" ", "_")
-        names = [f"bp_f0_khz_code_{code}" for code in codes]
-        op_file = Path(env["SIGNOFF_DIR"]) / OP_VOLTAGES
-        op_file.unlink(missing_ok=True)
-        figures = spice.run("RUDDER-QUAD trim f0 per code", spice.header_at(header, at_temp, at_vdd),
-                            env["SIGNOFF_NETLIST"], body, env["SIGNOFF_DIR"], stem, names, root,
-                            seeds.get((at_temp, at_vdd), ()))
+        workdir = Path(env["SIGNOFF_DIR"])
+        for path in [workdir / OP_VOLTAGES] + [response_file(workdir, code) for code in codes]:
+            path.unlink(missing_ok=True)
+        spice.run("RUDDER-QUAD trim response per code", spice.header_at(header, at_temp, at_vdd),
+                  env["SIGNOFF_NETLIST"], body, workdir, stem, [], root, seeds.get((at_temp, at_vdd), ()))
         if (at_temp, at_vdd) not in seeds:
-            seeds[(at_temp, at_vdd)] = spice.nodesets(op_file)
+            seeds[(at_temp, at_vdd)] = spice.nodesets(workdir / OP_VOLTAGES)
 
-        table = f0_figures(figures, codes)
+        table = f0_table(workdir, codes)
         for code, f0 in table.items():
             print(f"code {code} at {at_temp:g} C {at_vdd:g} V gives {f0:.2f} kHz", file=sys.stderr, flush=True)
         return table

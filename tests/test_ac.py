@@ -21,7 +21,7 @@ ac dec 200 10k 10meg
 
 
 def output(peaks=16, extra=""):
-    lines = ["Circuit: ac", "resp_err_db = 0.668061", "bp_f0_khz = 924.457", "lp_dc_db = -0.0315324",
+    lines = ["Circuit: ac", "resp_err_db = 0.668061", "lp_dc_db = -0.0315324",
              "peak                =  2.385220e-01 at=  9.246e+05"]
     for code in range(peaks):
         lines += [f"code {code}", f"bp_peak_db = {0.24 - 0.03 * code:.4f}"]
@@ -57,7 +57,7 @@ def test_every_peak_passed_on_in_order():
     lines = ac.printed_figures(output())
     peaks = [float(line.split("=")[1]) for line in lines if line.startswith("bp_peak_db")]
     assert peaks == pytest.approx([0.24 - 0.03 * code for code in range(16)])
-    assert lines[:3] == ["resp_err_db = 0.668061", "bp_f0_khz = 924.457", "lp_dc_db = -0.0315324"]
+    assert lines[:2] == ["resp_err_db = 0.668061", "lp_dc_db = -0.0315324"]
     assert lines.index("code 0") < lines.index("bp_peak_db = 0.2400") < lines.index("code 1")
     assert not any(line.startswith("peak") for line in lines)
 
@@ -66,8 +66,15 @@ def test_missing_repeated_or_garbled_figure_fails():
     with pytest.raises(ac.spice.SpiceError):
         ac.printed_figures(output(peaks=15))
     with pytest.raises(ac.spice.SpiceError):
-        ac.printed_figures(output(extra="bp_f0_khz = 930.1\n"))
+        ac.printed_figures(output(extra="resp_err_db = 0.7\n"))
     with pytest.raises(ac.spice.SpiceError):
         ac.printed_figures(output().replace("lp_dc_db = -0.0315324", "lp_dc_db = nan"))
     with pytest.raises(ac.spice.SpiceError):
         ac.printed_figures("")
+
+
+def test_response_files_named_as_the_deck_writes_them():
+    text = (ROOT / ac.DECK).read_text()
+    assert 'set bp_file = "ac_bp_code_{$&code}.txt"' in text
+    assert "wrdata ac_bp_code_{$trim_code}.txt hbp" in text
+    assert ac.response_file(ROOT, 8).name == "ac_bp_code_8.txt"

@@ -4,7 +4,9 @@ import subprocess
 
 import pytest
 
+import bandpass
 import model
+import test_bandpass
 
 R_CODE8 = 40e3
 F0 = 800e3
@@ -114,17 +116,25 @@ def test_x_delay_against_frequency_domain(image, tmp_path):
     model.write_params(path, params)
     f0, q = model.band_pass_f0(image, path, tmp_path, params)
 
-    def phase_at(freq):
-        return math.degrees(cmath.phase(delayed_band_pass(freq, params, delay)))
+    def gain_at(freq):
+        return 20 * math.log10(abs(delayed_band_pass(freq, params, delay)))
 
-    expected_f0 = model.phase_crossing(phase_at, 700e3, 800e3)
-    expected_q = -math.radians(phase_at(expected_f0 * 1.002) - phase_at(expected_f0 * 0.998)) / 0.008
+    # peak and curvature of the frequency-domain response on a fine grid
+    freqs = [600e3 * 10 ** (k / 4000) for k in range(1000)]
+    expected_f0, _ = bandpass.peak(freqs, [gain_at(f) for f in freqs])
+    step = 0.005
+    curvature = (gain_at(expected_f0 * math.exp(step)) + gain_at(expected_f0 * math.exp(-step))
+                 - 2 * gain_at(expected_f0)) / (2 * step * step)
     assert f0 == pytest.approx(expected_f0, rel=1e-3)
-    assert q == pytest.approx(expected_q, rel=5e-3)
-    assert f0 < 0.99 * F0
+    assert q == pytest.approx(model.q_of_curvature(curvature), rel=5e-3)
+
+    # the delay moves the peak up and the phase zero down
+    phase_zero = test_bandpass.phase_zero(freqs, lambda f: delayed_band_pass(f, params, delay))
+    assert f0 > 1.04 * F0
+    assert phase_zero < 0.99 * F0
 
 
-def test_q_from_phase_slope(image, param_file, tmp_path):
+def test_q_of_known_biquad(image, param_file, tmp_path):
     f0, q = model.band_pass_f0(image, param_file, tmp_path, known_params())
     assert f0 == pytest.approx(F0, rel=1e-3)
     assert q == pytest.approx(Q, rel=0.01)
@@ -211,20 +221,34 @@ def test_tone_response_of_known_signal():
     assert math.degrees(cmath.phase(h_lp)) == pytest.approx(90.0, abs=1e-3)
 
 
-def test_phase_crossing_of_known_band_pass():
+def known_gain(f0, q):
+    def gain_at(freq):
+        x = freq / f0
+        return -10 * math.log10(1 + (q * (x - 1 / x)) ** 2)
+    return gain_at
+
+
+@pytest.mark.parametrize("start", [987e3, 800e3, 1.3e6])
+def test_peak_search_of_known_band_pass(start):
     f0, q = 987e3, 1.2
+    found, gain, curvature = model.peak_search(known_gain(f0, q), start)
+    assert found == pytest.approx(f0, rel=1e-4)
+    assert gain == pytest.approx(0.0, abs=1e-4)
+    assert model.q_of_curvature(curvature) == pytest.approx(q, rel=1e-3)
 
-    def phase_at(freq):
-        return math.degrees(math.atan(q * (f0 / freq - freq / f0)))
 
-    assert model.phase_crossing(phase_at, 1e6, 1.05e6) == pytest.approx(f0, rel=1e-5)
+def test_peak_search_without_a_peak_fails():
+    with pytest.raises(model.ModelError):
+        model.peak_search(lambda freq: -math.log10(freq), 1e6)
+    with pytest.raises(model.ModelError):
+        model.peak_search(lambda freq: 0.0, 1e6)
 
 
 def test_ac_deck_loses_only_its_code_sweep():
     text = (model.ROOT / "benches" / "ac.sp").read_text()
     cut = model.ac_without_loop(text)
     assert "foreach b3" not in cut
-    assert 'echo "bp_f0_khz = $&bp_f0_khz"' in cut
+    assert 'wrdata $bp_file hbp' in cut
     assert cut.rstrip().endswith(".end")
     with pytest.raises(model.ModelError):
         model.ac_without_loop(cut)

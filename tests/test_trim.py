@@ -120,22 +120,31 @@ def test_codes_set_in_the_bench_deck():
     body = trim.codes_body(trim.spice.deck_body(ROOT / trim.DECK, {}), [5, 6])
     loops = [line for line in body.splitlines() if line.strip().startswith("foreach")]
     assert loops == ["foreach code 5 6"]
-    assert 'echo "bp_f0_khz_code_$code = $&bp_f0_khz"' in body
+    assert "wrdata trim_bp_code_{$code}.txt hbp" in body
 
 
-def test_deck_output_read_per_code():
-    text = "bp_f0_khz_code_0 = 1223.32\nnoise\nbp_f0_khz_code_1 = 1180.5\n"
-    figures = trim.spice.parse_figures(text, ["bp_f0_khz_code_0", "bp_f0_khz_code_1"])
-    assert trim.f0_figures(figures, [0, 1]) == {0: pytest.approx(1223.32), 1: pytest.approx(1180.5)}
+def write_responses(workdir, f0_of_code, codes):
+    # the deck's response files of a known biquad, one per code
+    from test_bandpass import band_pass, gains_db, grid, write
+    freqs = grid()
+    for code in codes:
+        f0 = f0_of_code(code) * 1e3
+        write(trim.response_file(workdir, code), freqs, gains_db(freqs, lambda f, f0=f0: band_pass(f, f0=f0)))
 
 
-def test_missing_or_garbled_f0_fails():
-    with pytest.raises(trim.spice.SpiceError):
-        trim.spice.parse_figures("bp_f0_khz_code_0 = \n", ["bp_f0_khz_code_0"])
-    with pytest.raises(trim.spice.SpiceError):
-        trim.f0_figures({"bp_f0_khz_code_4": 1025.5}, [4, 5])
-    with pytest.raises(trim.spice.SpiceError):
-        trim.f0_figures({"bp_f0_khz_code_4": -1.0}, [4])
+def test_f0_of_each_code_at_its_peak(tmp_path):
+    write_responses(tmp_path, law(950.0), [0, 1])
+    assert trim.f0_table(tmp_path, [0, 1]) == {0: pytest.approx(law(950.0)(0), rel=1e-4),
+                                               1: pytest.approx(law(950.0)(1), rel=1e-4)}
+
+
+def test_missing_or_garbled_response_fails(tmp_path):
+    write_responses(tmp_path, law(950.0), [4])
+    with pytest.raises(ValueError):
+        trim.f0_table(tmp_path, [4, 5])
+    trim.response_file(tmp_path, 6).write_text(" frequency hbp\n 1e6 nan\n")
+    with pytest.raises(ValueError):
+        trim.f0_table(tmp_path, [6])
 
 
 def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypatch):
@@ -145,7 +154,9 @@ def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypa
     def run(title, header, netlist, body, workdir, stem, names, root, seeds=()):
         calls.append((header.count(".temp 27\n"), seeds))
         write_op(Path(workdir), name=trim.OP_VOLTAGES)
-        return {name: 900.0 + 10 * len(calls) for name in names}
+        codes = [int(code) for code in body.split("foreach code ")[1].splitlines()[0].split()]
+        write_responses(workdir, lambda code: 900.0 + 10 * len(calls), codes)
+        return {}
 
     monkeypatch.setattr(trim.spice, "run", run)
     (tmp_path / "header.spice").write_text(".temp -40\n.param vdd=1.62\n")
@@ -162,7 +173,7 @@ def test_later_decks_at_the_search_point_start_from_the_first(tmp_path, monkeypa
 
 
 def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim.spice, "run", lambda *args, **kwargs: {"bp_f0_khz_code_7": 950.0})
+    monkeypatch.setattr(trim.spice, "run", lambda *args, **kwargs: {})
     (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
     env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": "cells.spice",
            "SIGNOFF_DIR": str(tmp_path)}
@@ -170,3 +181,19 @@ def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
     with pytest.raises(trim.spice.SpiceError):
         trim.f0_evaluator(env, ROOT)([7], 27.0, 1.8)
 
+
+
+def test_stale_response_of_an_earlier_deck_is_not_read(tmp_path, monkeypatch):
+    from test_spice import write_op
+
+    def run(title, header, netlist, body, workdir, stem, names, root, seeds=()):
+        write_op(Path(workdir), name=trim.OP_VOLTAGES)
+        return {}
+
+    monkeypatch.setattr(trim.spice, "run", run)
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_DIR": str(tmp_path)}
+    write_responses(tmp_path, law(950.0), [7])
+    with pytest.raises(ValueError, match="missing"):
+        trim.f0_evaluator(env, ROOT)([7], 27.0, 1.8)

@@ -27,9 +27,9 @@ equations give
 | low-pass gain at DC | av^2 |
 
 The model holds these in `f0_hz`, `q`, `gain_bp` and `gain_lp` for the present
-trim code, and prints them for code 8 when it starts. The delay lowers the
-frequency at which the phase of vbp crosses zero, which is the f0 that the
-model bench compares with the transistors.
+trim code, and prints them for code 8 when it starts. The delay moves the
+peak of |vbp/vin| a little, and the frequency of that peak is the f0 that
+the model bench compares with the transistors.
 
 ## Ports
 
@@ -79,9 +79,11 @@ transistors at the corner that signoff gives it, writes
 `rudder_quad_rnm.params` into its run folder and runs
 `tb_rudder_quad_rnm.sv` in Icarus. The bench drives EN, BOOST and PRE with the
 cycle counts of the sequencer and starts a step or a tone once the model is
-awake. The script finds the frequency at which the phase of vbp against vin
-crosses zero at code 8, then runs `benches/ac.sp` at code 8 on the same header
-and netlist, and prints
+awake. The script finds the frequency of the peak of |vbp/vin| at code 8
+from tones, each step a parabola in log f through three of them, and takes Q
+from the curvature of that peak. It then runs `benches/ac.sp` at code 8 on
+the same header and netlist, takes the peak of its band-pass response on the
+deck's 200 points a decade in the same way, and prints
 
     f0_err_pct = (f0_model_khz / f0_transistor_khz - 1) * 100
 
