@@ -43,11 +43,11 @@ XR4 HPN VCM VSS sky130_fd_pr__res_high_po w=1 l=122
 
 * integrating capacitors
 XC1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=41.87 l=41.87 $ XCN counts in node BP, so C1 is smaller than C2
-XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=43.20 l=43.20 $ node acts as 4.19 pF with its X-node loads (ac bench f0 at code 8 meets its equations); both 1.1 % smaller in area since the tails moved to NBT, which left ss at code 0 under 970 kHz
+XC2 LP VSS sky130_fd_pr__cap_mim_m3_1 w=43.20 l=43.20 $ with the padding and X-node loads each node acts as about 4.2 pF (ctot of the ac bench's equations)
 
-* node padding, set from the ac bench at tt
-XC1P BP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XC2P LP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* node padding, set from the trim bench at the three corners
+XC1P BP VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ centres the trim range: f0 over the mismatch run at ss code 0 and ff code 15 equally far, in sigma, inside 970 to 1030 kHz
+XC2P LP VSS sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ same as XC1P
 
 * X-node current cancellation
 * The Z outputs of B and C also copy the current into their X nodes' own

@@ -63,6 +63,9 @@ Results
 The runs below were made on commit 0523cdc, whose circuits are those of
 commit 0436744 (the input of cell A on Y3, the pair tails on NBT, the finger
 counts as drawn and XR3D 62.5 um long). Every row held at every crossing.
+After the node padding grew to 10.4 um square, the wake bench was run again
+at the four crossings (``signoff sim`` on the working tree of that change),
+and its rows below give those runs; the other rows were not run again.
 An earlier run, on commit 817f9c6, had missed x_loop_pm at
 ss_n40C_1v62_rclow with 30.8 degrees in the X loop of cell A; that was
 mended (design failure "X-loop margin of 30.8 degrees at ss transistors
@@ -121,16 +124,16 @@ with low passives") and gives 71.6 degrees here.
      - 1.096
    * - wake_up
      - at most 3 us
-     - 2.315
-     - 2.167
-     - 1.667
-     - 2.758
+     - 2.294
+     - 2.324
+     - 2.254
+     - 2.553
    * - ready_after_settle
      - at least 0 ns
-     - 632.4
-     - 781
-     - 1280
-     - 189.4
+     - 653.6
+     - 623.6
+     - 693.5
+     - 395.1
    * - i_powerdown
      - at most 1 uA
      - 0.0006916
@@ -139,7 +142,7 @@ with low passives") and gives 71.6 degrees here.
      - 0.1689
 
 The band-pass peak is the worst of the 16 trim codes. Wake-up at
-ff_085C_1v98_rchigh, 2.76 us with ready 189 ns after the outputs settle, is
+ff_085C_1v98_rchigh, 2.55 us with ready 395 ns after the outputs settle, is
 the closest to its limit.
 
 Trim at the crossings
@@ -152,8 +155,9 @@ were added for the trim bench alone, with the row f0_trimmed (970 kHz to
    signoff sim signoff/crossings/crossings.toml trim --corner C --samples 0 --out build/crossings/trim-C
 
 Both runs pinned the code at an end of its range and still met the row.
-They used the schematic of every block, with the hold switches of
-``design/pchg.sp`` as lvt.
+They used the schematic of every block, with the node padding of 10.4 um
+square and f0 taken at the peak of |VBP/VIN|, and ran on the working tree
+of the change that set that padding (``signoff sim``, not a CI run).
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +170,16 @@ They used the schematic of every block, with the hold switches of
    * - ff_027C_1v80_rchigh
      - 0
      - yes
-     - 977.76 kHz
-     - 939.50 kHz (code 1)
+     - 1015.54 kHz
+     - 973.12 kHz (code 1)
    * - ss_027C_1v80_rclow
      - 15
      - yes
-     - 1010.33 kHz
-     - 1036.24 kHz (code 14)
+     - 1021.09 kHz
+     - not run (a pinned end needs only its own f0)
 
-The passives decide where the search ends: at code 7, f0 is 761.16 kHz
-with high passives and 1263.50 kHz with low passives. Note that the sign-off
+The passives decide where the search ends: at code 7, f0 is 778.22 kHz
+with high passives and 1293.59 kHz with low passives. Note that the sign-off
 corners run the FDCCII extracted, so their f0 is not directly comparable
-with these schematic runs.
+with these schematic runs. Slow transistors with low passives come closest
+to a limit, 8.9 kHz under 1030 kHz at code 15.

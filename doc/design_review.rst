@@ -106,8 +106,8 @@ and the locked limits it includes). Figures are from the schematic.
      - moderate
      - The trim centring was inconsistent, so the ll corner at code 15 could
        exceed 1030 kHz.
-     - Each integrating node is padded to about 4.19 pF in all, for 950 kHz at
-       code 7.5 at tt.
+     - Each integrating node is padded so that the trim range is centred
+       over the corners, on the band-pass peak since B9.
      - Row f0_trimmed at ss_n40C_1v62 and ff_085C_1v98.
    * - D1
      - serious
@@ -318,6 +318,12 @@ and the locked limits it includes). Figures are from the schematic.
      - The trim bench runs at fast transistors with high passives and at slow
        transistors with low passives.
      - Row f0_trimmed of the crossings table (``make crossings``).
+   * - B9
+     - moderate
+     - f0 was taken at the VBP phase zero, 5 % under the peak, so no code
+       trimmed ff_085C_1v98 within 1030 kHz.
+     - f0 is the peak of |VBP/VIN|, with larger node padding.
+     - Rows f0_trimmed, f0_drift and model_f0.
 
 Later work, not built yet
 -------------------------

@@ -617,8 +617,8 @@ That cure lies in the FDCCII's follower matching, the same rework of the
 cell as the LP THD at ss. Neither cure was tried. The item stands in
 ``signoff/pending`` as sigma_margins.
 
-Trim range too narrow for the mismatch run at the slow corner (open)
-----------------------------------------------------------------------
+Trim range too narrow for the mismatch run at the slow corner
+-------------------------------------------------------------
 
 The specification's f0_trimmed holds at each corner with nominal devices, but
 in ``make mismatch`` on commit be18722 the trim search of the tone bench (30
@@ -634,11 +634,56 @@ held, f0_drift would then fall below 920 kHz at 85 C and 1.62 V in the
 lowest sample (an estimate by the ratio of the nominal runs, not simulated).
 
 Cause: R = 40 kOhm x (0.76 + 0.032 code) spans a ratio of 1.63, which the
-process and passive corners already use up, and the spread of f0 over the
-samples (sigma 1.4 % at ss_n40C_1v62, where every sample ends at code 0) has
-no room left at either end.
-The cure is a wider span, re-centred, with a step that still trims within
-+/-3 % (more taps, or a larger step with a finer last bit), and then the
-whole trim flow again: rtrim, the search's R law, the ac deck's nominal
-response and the crossings. It was not tried. The row f0_trimmed_mismatch of
-``signoff/mismatch/mismatch.toml`` stands in ``signoff/pending``.
+process and passive corners nearly use up, and f0 at a fixed code spreads
+by 1.4 % to 1.5 % sigma over the samples, the same samples high or low at
+every corner. The range was also centred on the phase zero of VBP rather
+than on the band-pass peak (next entry).
+
+Fix: with f0 on the peak, the node padding centres the range so that f0 at
+code 0 at ss_n40C_1v62 and at code 15 at ff_085C_1v98 lie equally far from
+the limits in sigma over the samples. The tone bench of ``make mismatch``,
+run at the three corners with 30 samples each on the working tree of that
+change (``signoff sim``), then meets f0_trimmed_mismatch in every sample:
+972.1 kHz to 1020.5 kHz at ss_n40C_1v62, 983.4 kHz to 1017.6 kHz at
+tt_027C_1v80 and 987.8 kHz to 1019.2 kHz at ff_085C_1v98. Code 0 at
+ss_n40C_1v62 has a mean of 1009.6 kHz and a sigma of 15.1 kHz, code 15 at
+ff_085C_1v98 993.9 kHz and 14.0 kHz, so each end is 2.6 sigma from its
+limit. That is too close for another draw of the same size, and it stands
+in ``signoff/pending`` under sigma_margins. A wider span or a smaller spread
+of f0 is the cure; neither was tried, and the source of the spread was not
+traced.
+
+Band-pass f0 taken at the phase zero, 5 % under the peak
+--------------------------------------------------------
+
+The trim search, the ac bench, the model bench and the f0 curve took f0
+where the phase of VBP against VIN crosses zero, but the band-pass f0 is the
+frequency of the peak of |VBP/VIN|. VBP lags VIN at the peak, so with Q = 1
+the phase zero sits well under it. A scratch copy of the ac deck at
+tt_027C_1v80, code 8, on the final design (not committed) gives a lag of
+5.9 degrees at the peak: 2.5 degrees on node BP, 1.9 from the X- follower
+of cell A and 1.5 from the 4 kOhm isolation resistor into the 1 pF load.
+The phase zero there is at 893.3 kHz and the peak at 941.2 kHz. The node
+padding had been set on the phase zero (design review R11), so on the peak
+the trim range sat about 4 % high. With f0 on the peak and the earlier
+padding, the search ended at code 7 at tt_027C_1v80 (1008.6 kHz), code 1
+at ss_n40C_1v62 (1005.7 kHz) and code 15 at ff_085C_1v98, where 1031.9 kHz
+missed the 1030 kHz of f0_trimmed at the end of the range. The CI run of
+commit 4e9b3a5 had passed that row on the phase zero, with 987.7 kHz at
+ff_085C_1v98.
+
+Fix: every bench takes f0 at the peak of |VBP/VIN|, on its grid of 200
+points a decade with the maximum refined by a parabola in log f
+(``scripts/bandpass.py``), and the model bench finds its own peak from
+tones. The node padding XC1P and XC2P grew from 6 um to 10.4 um square,
+about 0.15 pF more on each node, which lowers f0 by 3.7 % at every code. A
+first step to 10.85 um put ss_n40C_1v62 at code 0 and ff_085C_1v98 at
+code 15 equally far from the limits with nominal devices (1006.6 kHz and
+991.3 kHz), but the tone bench of ``make mismatch`` then left sample 17 at
+ss_n40C_1v62 at 967.5 kHz. The spread of f0 over the samples is a little
+larger at ss_n40C_1v62, so 10.4 um centres the two ends in sigma instead
+(previous entry). The trim search now ends at 1006.3 kHz at tt_027C_1v80
+(code 6), 1011.4 kHz at ss_n40C_1v62 (code 0) and 995.9 kHz at
+ff_085C_1v98 (code 15). These figures come from ``signoff sim`` runs of the
+trim, ac and tone benches on the working tree (FDCCII extracted, the other
+blocks schematic).
