@@ -414,6 +414,12 @@ fixed-seed samples at tt_027C_1v80.
      - transistors, FDCCII extracted (make mismatch)
      - met
 
+The overload_recovery row is the time after a 5-cycle rail-to-rail burst
+at 1 MHz, with a 5 mV threshold shift of each sign on cell C's input pair,
+from the end of the burst until both outputs are within 2 mV. Other
+overloads were not simulated, so size any blanking after a transmit burst
+of another shape from your own simulation.
+
 The stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed;
 they gate nothing. The sequencer releases the outputs at cycle 60 of the
 32 MHz clock, 1.875 us after enable, to give the offset store its settling

@@ -121,6 +121,11 @@ at ss_n40C_1v62 (row f0_trimmed_mismatch of `make mismatch`, below).
 | lp_thd_mismatch_slow | -44.687 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.532 to -44.687 (10 runs) | missed |
 | z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
 
+overload_recovery is the time after a 5-cycle rail-to-rail burst at 1 MHz,
+with a 5 mV threshold shift of each sign on cell C's input pair, from the
+end of the burst until both outputs are within 2 mV. Other overloads were
+not simulated, and the figure holds for that burst alone.
+
 The rows of `signoff/mismatch/mismatch.toml` repeat the wake-up, the trim
 search or the band-pass peak at every code in each of 30 samples at each of
 the three corners, and run outside CI. Their state is in the section on
