@@ -125,36 +125,36 @@ through the wake-up transient.
 
 ## Recorded f0 against the code
 
-The last record was made on commit 0523cdc, whose circuits are those of
-commit 0436744, with `make -f model/Makefile f0-codes` at the three corners.
-The model bench printed f0_err_pct = 1.68 %, 1.95 % and 1.93 % at code 8
-at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98. The figures are the
-model's band-pass f0 in kHz.
+The last record was made with `make -f model/Makefile f0-codes` at the three
+corners on the circuits of commit 19e7e69, one corner to each run. The model
+bench printed f0_err_pct = 1.04 %, 1.21 % and 1.12 % at code 8 at
+tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98. The figures are the model's
+band-pass f0 in kHz, the frequency of the peak of |vbp/vin|.
 
 | code | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
 |---|---|---|---|
-| 0 | 1249.7 | 1018.2 | 1570.8 |
-| 1 | 1200.2 | 978.1 | 1508.8 |
-| 2 | 1154.4 | 941.1 | 1451.6 |
-| 3 | 1112.0 | 906.8 | 1398.5 |
-| 4 | 1072.6 | 874.9 | 1349.3 |
-| 5 | 1035.9 | 845.2 | 1303.3 |
-| 6 | 1001.7 | 817.4 | 1260.5 |
-| 7 | 969.6 | 791.4 | 1220.3 |
-| 8 | 939.6 | 767.0 | 1182.6 |
-| 9 | 911.3 | 744.1 | 1147.2 |
-| 10 | 884.7 | 722.5 | 1113.9 |
-| 11 | 859.6 | 702.1 | 1082.4 |
-| 12 | 835.9 | 682.9 | 1052.7 |
-| 13 | 813.5 | 664.6 | 1024.6 |
-| 14 | 792.2 | 647.3 | 997.9 |
-| 15 | 772.0 | 630.9 | 972.6 |
+| 0 | 1283.2 | 1038.8 | 1620.2 |
+| 1 | 1229.5 | 995.8 | 1552.5 |
+| 2 | 1180.1 | 956.3 | 1490.3 |
+| 3 | 1134.6 | 919.7 | 1432.9 |
+| 4 | 1092.4 | 885.9 | 1379.7 |
+| 5 | 1053.2 | 854.4 | 1330.4 |
+| 6 | 1016.8 | 825.1 | 1284.4 |
+| 7 | 982.8 | 797.8 | 1241.6 |
+| 8 | 951.0 | 772.2 | 1201.5 |
+| 9 | 921.2 | 748.2 | 1163.9 |
+| 10 | 893.2 | 725.6 | 1128.6 |
+| 11 | 866.8 | 704.4 | 1095.3 |
+| 12 | 842.0 | 684.4 | 1064.0 |
+| 13 | 818.5 | 665.5 | 1034.4 |
+| 14 | 796.4 | 647.6 | 1006.4 |
+| 15 | 775.4 | 630.6 | 979.9 |
 
-Q stays between 1.035 and 1.076 over every code and corner. At the code
-that the trim search picked in the CI run of commit 0436744, the
-transistor filter (FDCCII extracted) gave 984.1 kHz at tt_027C_1v80
-(code 6), 994.4 kHz at ss_n40C_1v62 (code 0) and 981.9 kHz at
-ff_085C_1v98 (code 14); the model is 1.79 %, 2.39 % and 1.63 % above them,
+Q stays between 1.004 and 1.024 over every code and corner. At the code
+that the trim search picks, `signoff sim` runs of the trim bench on the same
+circuits (FDCCII extracted) gave 1006.3 kHz at tt_027C_1v80 (code 6),
+1011.4 kHz at ss_n40C_1v62 (code 0) and 995.9 kHz at ff_085C_1v98
+(code 15); the model is 1.04 % above, 2.71 % above and 1.61 % below them,
 inside the specification's 3 %. The model was not compared with the
 transistors at the other codes. The LP distortion against amplitude is not
 modelled, because the model has no distortion; it is not recorded.
