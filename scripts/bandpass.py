@@ -21,7 +21,7 @@ def read_response(path):
         raise ResponseError("missing simulator output " + name)
     with open(path) as handle:
         rows = [line.split() for line in handle if line.strip()]
-    if rows and len(rows[0]) == 2 and not _numbers(rows[0]):
+    if rows and len(rows[0]) == 2 and not any(_numbers([field]) for field in rows[0]):
         rows = rows[1:]
     freqs, gains = [], []
     for row in rows:

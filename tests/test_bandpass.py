@@ -141,3 +141,10 @@ def test_missing_or_garbled_file_fails(tmp_path):
         garbled.write_text("\n".join(lines) + "\n")
         with pytest.raises(bandpass.ResponseError):
             bandpass.f0_khz(garbled)
+
+    # a garbled first line is not taken for the line of vector names
+    lines = list(text)
+    lines[1] = lines[1].replace("e", "x", 1)
+    (tmp_path / "garbled_first.txt").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(bandpass.ResponseError):
+        bandpass.f0_khz(tmp_path / "garbled_first.txt")
