@@ -155,20 +155,25 @@ Trim
 R1 and R2 are one tapped string each, R = 40 kOhm x (0.76 + 0.032 code) with
 its switch, on a common code, so the code moves f0 without moving Q. Search
 the code at 27 C and 1.8 V for each part, and hold it over supply and
-temperature. The project's search (``scripts/trim.py``) takes the band-pass
-f0 from the ac response of ``benches/trim.sp``, with the offset stores
-calibrated at each code. It runs code 7, estimates the code from the R law,
-and then runs the codes either side of the estimate in one deck. It picks the
+temperature. Throughout this datasheet the band-pass f0 is the frequency of
+the peak of |VBP/VIN|. The project's search (``scripts/trim.py``) takes it
+from the ac response of ``benches/trim.sp``, with the offset stores
+calibrated at each code, on 200 points a decade with the maximum refined by a
+parabola in log f. It runs code 7, estimates the code from the R law, and
+then runs the codes either side of the estimate in one deck. It picks the
 code nearest 1 MHz, exactly as a search over every code would, and ends at
-code 6 at tt, 0 at ss and 14 at ff.
+code 6 at tt, 0 at ss and 15 at ff. The node padding centres the range over
+the corners: f0 at code 0 at ss and at code 15 at ff lie equally far from
+the limits of f0_trimmed in sigma over the mismatch run.
 
-The range is not wide enough for the mismatch run. In ``make mismatch`` on
-commit be18722 (30 fixed-seed samples at each corner, FDCCII extracted, the
-other blocks schematic) the search ended at code 0 in every sample at
-ss_n40C_1v62, and 10 of the 30 ended below 970 kHz (least 939.6 kHz); at
-ff_085C_1v98, 14 of 30 ended at code 15, within the limit. Until the span is
-widened, a part from the slow corner can trim up to about 6 % low. This
-stands open in ``signoff/pending`` (f0_trimmed_mismatch).
+Over the fixed-seed mismatch run the trimmed f0 stays within the limits.
+The tone bench of ``make mismatch`` (30 samples at each corner, FDCCII
+extracted, the other blocks schematic), run with ``signoff sim`` on the
+circuits of commit 19e7e69, ended at 972.1 kHz to 1020.5 kHz at
+ss_n40C_1v62, 983.4 kHz to 1017.6 kHz at tt_027C_1v80 and 987.8 kHz to
+1019.2 kHz at ff_085C_1v98. Both ends of the range are 2.6 sigma from the
+limits over the samples, which is too close for another draw of the same
+size, so it stands open in ``signoff/pending`` (sigma_margins).
 
 Results
 -------
