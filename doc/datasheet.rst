@@ -178,14 +178,15 @@ size, so it stands open in ``signoff/pending`` (sigma_margins).
 Results
 -------
 
-Every figure below but the last four rows is from the CI run of commit
-0436744 on a fresh clone (``signoff run`` of ``signoff/rudder_quad.toml``
-and ``signoff/fdccii.toml``), and the CI run of commit 934cc02, whose
-circuits are the same, gave the same figures to the last digit; the last
-four come from ``make mismatch``.
-The rows of the whole filter ran on the transistors with the FDCCII extracted
-(capacitance only) and every other block schematic. The mismatch rows take 30
-fixed-seed samples at tt_027C_1v80.
+The rows down to z_gain_error are from the CI run of commit 2e529fe on a
+fresh clone (``signoff run`` of ``signoff/rudder_quad.toml`` and
+``signoff/fdccii.toml``). The rows of the whole filter ran on the
+transistors with the FDCCII extracted (capacitance only) and every other
+block schematic. The rows with samples take the fixed-seed mismatch run: 30
+samples at tt_027C_1v80, and 10 at ss_n40C_1v62 and ff_085C_1v98 for the
+rows whose names end in ``_corners`` or ``_slow``. The last five rows come
+from ``make mismatch`` (30 samples at each corner), on the commit that the
+Source column names.
 
 .. list-table::
    :header-rows: 1
@@ -197,103 +198,103 @@ fixed-seed samples at tt_027C_1v80.
      - Source
      - Status
    * - f0_trimmed
-     - 976.24 kHz
+     - 1011.424 kHz
      - at least 970, at most 1030
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - f0_drift
-     - 944.15 kHz
+     - 1039.814 kHz
      - at least 920, at most 1080
-     - ss_n40C_1v62 temp=85 vdd=1.62
+     - ss_n40C_1v62 temp=-40 vdd=1.98
      - transistors, FDCCII extracted
      - met
    * - bp_peak_gain
-     - -0.29633 dB
+     - 0.263817 dB
      - at least -0.6, at most 0.6
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - wake_up
-     - 2.4047 us
+     - 2.45024 us
      - at most 3
-     - ff_085C_1v98
+     - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - x_iq_corners
-     - 2.8575 %
+     - 2.78647 %
      - at most 25
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - x_iq_mismatch
-     - 23.115 %
+     - 23.1152 %
      - at most 25
      - tt_027C_1v80 sample 21
      - transistors, FDCCII extracted
      - met
    * - lp_thd
-     - -51.115 dBc
+     - -50.2767 dBc
      - at most -46
      - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - i_active
-     - 978.4 uA
+     - 978.448 uA
      - at most 1000
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - i_powerdown
-     - 0.16897 uA
+     - 0.169563 uA
      - at most 1
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - ready_cycles
-     - 94.325 cycles
+     - 94.3251 cycles
      - at most 96
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - ready_after_settle
-     - 542.9 ns
+     - 497.423 ns
      - at least 0
-     - ff_085C_1v98
+     - ss_n40C_1v62
      - transistors, FDCCII extracted
      - met
    * - response_typ
-     - 0.66397 dB
+     - 0.490318 dB
      - at most 1
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - tone_bp
-     - -0.2854 dB
+     - -0.2765 dB
      - at least -1.5, at most 1.5
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - x_loop_pm
-     - 61.385 deg
+     - 61.4578 deg
      - at least 60
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - bias_loop_pm
-     - 63.978 deg
+     - 63.9557 deg
      - at least 60
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - bias_startup
-     - 1.6211 us
+     - 1.95797 us
      - at most 5
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
    * - model_f0
-     - 1.9546 %
+     - 1.20861 %
      - at least -3, at most 3
      - ss_n40C_1v62
      - model against the transistors
@@ -328,95 +329,131 @@ fixed-seed samples at tt_027C_1v80.
      - tt_027C_1v80
      - sequencer, OpenROAD flow
      - met
-   * - wake_up_fast
-     - 2.4047 us
-     - at most 1.5
-     - ff_085C_1v98
+   * - overload_recovery
+     - 1.93555 us
+     - at most 3
+     - ss_n40C_1v62
      - transistors, FDCCII extracted
-     - missed (stretch)
-   * - bp_noise
-     - 1076.6 uV
-     - at most 150
-     - ff_085C_1v98
-     - transistors, FDCCII extracted
-     - missed (stretch)
+     - met
    * - bp_offset
-     - -29.636 mV
+     - 29.5725 mV
      - at least -50, at most 50
-     - tt_027C_1v80 sample 27
+     - tt_027C_1v80 sample 18
      - transistors, FDCCII extracted
      - met
    * - lp_offset
-     - -26.004 mV
+     - 24.7683 mV
      - at least -50, at most 50
-     - tt_027C_1v80 sample 26
+     - tt_027C_1v80 sample 25
      - transistors, FDCCII extracted
      - met
    * - lp_thd_mismatch
-     - -66.476 dBc
+     - -65.7984 dBc
      - at most -46
      - tt_027C_1v80 sample 26
      - transistors, FDCCII extracted
      - met
    * - bp_offset_corners
-     - 11.335 mV
-     - at least -50, at most 50
-     - ss_n40C_1v62
-     - transistors, FDCCII extracted
-     - met
-   * - lp_offset_corners
-     - -13.831 mV
+     - 10.9225 mV
      - at least -50, at most 50
      - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
+   * - lp_offset_corners
+     - 12.9074 mV
+     - at least -50, at most 50
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - met
    * - i_wake_mean
-     - 933.72 uA
+     - 937.695 uA
      - at most 1000
      - tt_027C_1v80
      - transistors, FDCCII extracted
      - met
    * - cal_loop_pm
-     - 61.202 deg
+     - 60.6335 deg
      - at least 60
-     - ss_n40C_1v62
+     - ff_085C_1v98
      - transistors, FDCCII extracted
      - met
-   * - overload_recovery
-     - 1.852 us
+   * - wake_up_mismatch_corners
+     - 2.80177 us
      - at most 3
-     - ss_n40C_1v62
+     - ss_n40C_1v62 sample 2
      - transistors, FDCCII extracted
      - met
+   * - ready_after_settle_mismatch_corners
+     - 145.89 ns
+     - at least 0
+     - ss_n40C_1v62 sample 2
+     - transistors, FDCCII extracted
+     - met
+   * - bp_offset_mismatch_corners
+     - -28.7329 mV
+     - at least -50, at most 50
+     - ss_n40C_1v62 sample 2
+     - transistors, FDCCII extracted
+     - met
+   * - lp_offset_mismatch_corners
+     - 31.8348 mV
+     - at least -50, at most 50
+     - ss_n40C_1v62 sample 3
+     - transistors, FDCCII extracted
+     - met
+   * - lp_thd_mismatch_slow
+     - -44.6321 dBc
+     - at most -46
+     - ss_n40C_1v62 sample 8
+     - transistors, FDCCII extracted
+     - missed
+   * - wake_up_fast
+     - 2.4502 us
+     - at most 1.5
+     - ss_n40C_1v62
+     - transistors, FDCCII extracted
+     - missed (stretch)
+   * - bp_noise
+     - 1071.3 uV
+     - at most 150
+     - ff_085C_1v98
+     - transistors, FDCCII extracted
+     - missed (stretch)
    * - z_gain_error
-     - 0.90229 %
+     - 0.902288 %
      - at least -1, at most 1
      - ss_n40C_1v62
      - FDCCII alone, extracted
      - met
    * - wake_up_mismatch
-     - 2.6213 us
+     - 2.7734 us
      - at most 3
-     - tt_027C_1v80 sample 7
-     - transistors, FDCCII extracted (make mismatch)
+     - ss_n40C_1v62 sample 2
+     - transistors, FDCCII extracted (make mismatch, commit be18722)
      - met
    * - ready_after_settle_mismatch
-     - 326.36 ns
+     - 174.22 ns
      - at least 0
-     - tt_027C_1v80 sample 7
-     - transistors, FDCCII extracted (make mismatch)
+     - ss_n40C_1v62 sample 2
+     - transistors, FDCCII extracted (make mismatch, commit be18722)
      - met
    * - bp_peak_gain_mismatch
-     - -0.44065 dB
+     - -0.38006 dB
      - at least -0.6, at most 0.6
-     - tt_027C_1v80 sample 9
-     - transistors, FDCCII extracted (make mismatch)
+     - ss_n40C_1v62 sample 11
+     - transistors, FDCCII extracted (make mismatch, commit be18722)
      - met
    * - tone_bp_mismatch
-     - -0.1996 dB
+     - -0.331 dB
      - at least -1.5, at most 1.5
-     - tt_027C_1v80 sample 9
-     - transistors, FDCCII extracted (make mismatch)
+     - ff_085C_1v98 sample 24
+     - transistors, FDCCII extracted (tone bench of make mismatch, commit 19e7e69)
+     - met
+   * - f0_trimmed_mismatch
+     - 972.14 kHz
+     - at least 970, at most 1030
+     - ss_n40C_1v62 sample 17
+     - transistors, FDCCII extracted (tone bench of make mismatch, commit 19e7e69)
      - met
 
 The overload_recovery row is the time after a 5-cycle rail-to-rail burst
@@ -429,26 +466,31 @@ The stretch rows wake_up_fast (1.5 us) and bp_noise (150 uV) are missed;
 they gate nothing. The sequencer releases the outputs at cycle 60 of the
 32 MHz clock, 1.875 us after enable, to give the offset store its settling
 time (design review, finding P6), so the wake-up cannot come under 1.5 us
-with this sequence. The noise bench gives 936 uV to 1077 uV at the three
+with this sequence. The noise bench gives 932 uV to 1071 uV at the three
 corners; the design review's noise budget (finding R10) put the Z copies
 alone at about 280 uV, and no change to reach 150 uV was made.
-The last four rows are those of ``signoff/mismatch/mismatch.toml``, which
-repeat the wake-up or the trim search in each sample and so run outside CI
-(``make mismatch``). Their figures come from a whole run on commit 0523cdc,
-whose circuits are those of 0436744, which ended SIGNOFF PASS: the wake-up
-and ready over 30 samples, the band-pass peak at all 16 codes in each of 30
-samples, and the trimmed tone over the first 10 samples. In those 10
-samples the trim search picked code 5 or 6 and the band-pass f0 at the
-picked code was 986.1 kHz to 1012.1 kHz (read from the logs of the run; no
-row of the run judges it). ``signoff/pending`` is empty.
+
+The row lp_thd_mismatch_slow misses -46 dBc in one sample of ten at
+ss_n40C_1v62 after three recorded attempts, and stands in
+``signoff/pending`` with its best figure. The wake-up, ready and band-pass
+peak rows of ``make mismatch`` are those of a whole run on commit be18722,
+which ended SIGNOFF PASS. They were not run again over 30 samples after the
+node padding grew on commit 19e7e69. The tone and trimmed f0 rows were run
+again on 19e7e69 with the tone bench of ``make mismatch`` at every corner.
+Several figures met in every sample sit only 2.2 to 3.5 sigma from their
+limits over the samples, and stand open as sigma_margins in
+``signoff/pending``.
 
 Curves
 ------
 
-The curves were drawn by ``scripts/datasheet_plots.py`` from the decks of
-the CI run of commit 0436744, each re-run with its data written out: the ac
-deck at the three corners and at every code, and the wake and thd decks at
-tt_027C_1v80. They come from the transistors with the FDCCII extracted.
+The curves were drawn by ``scripts/datasheet_plots.py`` from the CI run of
+commit 2e529fe. The responses, the wake-up and the spectrum re-run its ac
+deck at the three corners and its wake and thd decks at tt_027C_1v80 with
+their data written out. The f0 curve reads the band-pass response that the
+ac bench wrote at every code, each at its corner's own temperature and
+supply (not at the 27 C and 1.8 V of the trim search). They come from the
+transistors with the FDCCII extracted.
 The layout picture is drawn by ``layout/picture.py`` from the GDS that
 ``make build`` draws on commit 0523cdc, whose layout script is that of
 0436744.

@@ -687,3 +687,12 @@ larger at ss_n40C_1v62, so 10.4 um centres the two ends in sigma instead
 ff_085C_1v98 (code 15). These figures come from ``signoff sim`` runs of the
 trim, ac and tone benches on the working tree (FDCCII extracted, the other
 blocks schematic).
+
+Against the CI run of commit 4e9b3a5, the CI run of commit 2e529fe (the
+same rows, samples and corners) gives the cost of the larger nodes:
+cal_loop_pm 60.63 degrees at ff_085C_1v98 (was 61.20, limit 60), the
+slowest wake-up over the ten samples at ss_n40C_1v62 2.802 us (was 2.771)
+with ready 145.9 ns after settle (was 176.5), overload_recovery 1.936 us at
+ss_n40C_1v62 (was 1.845) and lp_thd_mismatch_slow -44.63 dBc (was -44.69).
+response_typ fell from 0.668 dB to 0.490 dB and the worst model_f0 from
+2.14 % to 1.21 %.

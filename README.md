@@ -53,9 +53,8 @@ outputs start at their final DC level in every sample of the mismatch run.
 
 ## Results
 
-Figures of the CI run of commit 4e9b3a5 on a fresh clone (`.ci/run` with an
-empty HOME, 25 minutes 20 seconds; every worst figure below is also that of
-the CI run of commit 42e7b20): `signoff run signoff/fdccii.toml` ended
+Figures of the CI run of commit 2e529fe on a fresh clone (`.ci/run` with an
+empty HOME, 6 minutes 4 seconds): `signoff run signoff/fdccii.toml` ended
 SIGNOFF PASS, and `signoff run signoff/rudder_quad.toml` ended SIGNOFF OPEN
 with the three planted faults of the whole filter caught. The one open row
 is lp_thd_mismatch_slow, the LP THD over the 10 samples at ss_n40C_1v62,
@@ -69,57 +68,58 @@ schematic. "worst figure" is the run nearest its limit (or furthest past it),
 run: 30 samples at tt_027C_1v80, and 10 samples at ss_n40C_1v62 and
 ff_085C_1v98 for the rows whose names end in `_corners` or `_slow`. Two
 stretch rows are missed and only noted by the run: wake_up_fast and
-bp_noise. The datasheet is `doc/datasheet.rst`.
+bp_noise. The band-pass f0 of f0_trimmed, f0_drift and model_f0 is the
+frequency of the peak of |VBP/VIN|. The datasheet is `doc/datasheet.rst`.
 
 Every row below is met on this seed, but not every one with room for
 another draw of the same size: over the samples, x_iq_mismatch, bp_offset
 and lp_offset sit 2.95, 3.19 and 3.35 sigma from their limits at
-tt_027C_1v80, the offsets at ss_n40C_1v62 2.7 to 2.9 sigma, and the 30
-samples of `make mismatch` put the wake-up and ready after settle at
-ss_n40C_1v62 3.1 and 2.8 sigma from theirs. These stand open as
-sigma_margins in `signoff/pending`, and f0_trimmed fails over the samples
-at ss_n40C_1v62 (row f0_trimmed_mismatch of `make mismatch`, below).
+tt_027C_1v80, the offsets at ss_n40C_1v62 2.7 to 2.9 sigma, the 30 samples
+of `make mismatch` put the wake-up and ready after settle at ss_n40C_1v62
+3.1 and 2.8 sigma from theirs, and both ends of the trim range 2.6 sigma
+from the limits of f0_trimmed. These stand open as sigma_margins in
+`signoff/pending`.
 
 | row | worst figure | limit | at | over all runs | status |
 | --- | --- | --- | --- | --- | --- |
-| f0_trimmed | 976.41 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 976.41 to 987.72 (3 runs) | met |
-| f0_drift | 944 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=85 vdd=1.62 | 944 to 1015.2 (12 runs) | met |
-| bp_peak_gain | -0.27289 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.27289 to 0.2664 (48 runs) | met |
-| wake_up | 2.436 us | at most 3 | ss_n40C_1v62 | 2.358 to 2.436 (3 runs) | met |
-| x_iq_corners | 2.7865 % | at most 25 | ff_085C_1v98 | 0.11125 to 2.7865 (3 runs) | met |
-| x_iq_mismatch | 23.115 % | at most 25 | tt_027C_1v80 sample 21 | 4.495 to 23.115 (30 runs) | met |
-| lp_thd | -50.427 dBc | at most -46 | ss_n40C_1v62 | -76.43 to -50.427 (3 runs) | met |
-| i_active | 978.45 uA | at most 1000 | tt_027C_1v80 |  | met |
-| i_powerdown | 0.16956 uA | at most 1 | ff_085C_1v98 |  | met |
-| ready_cycles | 94.325 cycles | at most 96 | tt_027C_1v80 | 94.325 to 94.325 (3 runs) | met |
-| ready_after_settle | 511.63 ns | at least 0 | ss_n40C_1v62 | 511.63 to 589.63 (3 runs) | met |
-| response_typ | 0.66806 dB | at most 1 | tt_027C_1v80 |  | met |
-| tone_bp | -0.2753 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2753 to 0.1147 (3 runs) | met |
-| x_loop_pm | 61.459 deg | at least 60 | ff_085C_1v98 | 61.459 to 77.165 (3 runs) | met |
-| bias_loop_pm | 63.947 deg | at least 60 | ff_085C_1v98 | 63.947 to 81.302 (3 runs) | met |
-| bias_startup | 1.9588 us | at most 5 | ff_085C_1v98 | 1.9097 to 1.9588 (3 runs) | met |
-| model_f0 | 2.1407 % | at least -3, at most 3 | ss_n40C_1v62 | 1.9508 to 2.1407 (3 runs) | met |
+| f0_trimmed | 1011.424 kHz | at least 970, at most 1030 | ss_n40C_1v62 | 995.91 to 1011.4 (3 runs) | met |
+| f0_drift | 1039.814 kHz | at least 920, at most 1080 | ss_n40C_1v62 temp=-40 vdd=1.98 | 967.07 to 1039.8 (12 runs) | met |
+| bp_peak_gain | 0.263817 dB | at least -0.6, at most 0.6 | ff_085C_1v98 | -0.25887 to 0.26382 (48 runs) | met |
+| wake_up | 2.45024 us | at most 3 | ss_n40C_1v62 | 2.3598 to 2.4502 (3 runs) | met |
+| x_iq_corners | 2.78647 % | at most 25 | ff_085C_1v98 | 0.11125 to 2.7865 (3 runs) | met |
+| x_iq_mismatch | 23.1152 % | at most 25 | tt_027C_1v80 sample 21 | 4.495 to 23.115 (30 runs) | met |
+| lp_thd | -50.2767 dBc | at most -46 | ss_n40C_1v62 | -76.275 to -50.277 (3 runs) | met |
+| i_active | 978.448 uA | at most 1000 | tt_027C_1v80 |  | met |
+| i_powerdown | 0.169563 uA | at most 1 | ff_085C_1v98 |  | met |
+| ready_cycles | 94.3251 cycles | at most 96 | tt_027C_1v80 | 94.325 to 94.325 (3 runs) | met |
+| ready_after_settle | 497.423 ns | at least 0 | ss_n40C_1v62 | 497.42 to 587.89 (3 runs) | met |
+| response_typ | 0.490318 dB | at most 1 | tt_027C_1v80 |  | met |
+| tone_bp | -0.2765 dB | at least -1.5, at most 1.5 | ff_085C_1v98 | -0.2765 to 0.1693 (3 runs) | met |
+| x_loop_pm | 61.4578 deg | at least 60 | ff_085C_1v98 | 61.458 to 77.169 (3 runs) | met |
+| bias_loop_pm | 63.9557 deg | at least 60 | ff_085C_1v98 | 63.956 to 81.302 (3 runs) | met |
+| bias_startup | 1.95797 us | at most 5 | ff_085C_1v98 | 1.9097 to 1.958 (3 runs) | met |
+| model_f0 | 1.20861 % | at least -3, at most 3 | ss_n40C_1v62 | 1.0392 to 1.2086 (3 runs) | met |
 | seq_bench | 0  | at most 0 | tt_027C_1v80 |  | met |
 | seq_reset | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_violations | 0  | at most 0 | tt_027C_1v80 |  | met |
 | flow_setup_slack | 23.08 ns | at least 0 | tt_027C_1v80 |  | met |
 | flow_hold_slack | 0.15 ns | at least 0 | tt_027C_1v80 |  | met |
-| wake_up_fast | 2.436 us | at most 1.5 | ss_n40C_1v62 | 2.358 to 2.436 (3 runs) | missed (stretch) |
-| bp_noise | 1079.7 uV | at most 150 | ff_085C_1v98 | 938.14 to 1079.7 (3 runs) | missed (stretch) |
-| bp_offset | 29.573 mV | at least -50, at most 50 | tt_027C_1v80 sample 18 | -25.558 to 29.573 (30 runs) | met |
-| lp_offset | 24.768 mV | at least -50, at most 50 | tt_027C_1v80 sample 25 | -24.643 to 24.768 (30 runs) | met |
-| lp_thd_mismatch | -66.1 dBc | at most -46 | tt_027C_1v80 sample 26 | -76.631 to -66.1 (30 runs) | met |
-| bp_offset_corners | 10.922 mV | at least -50, at most 50 | ff_085C_1v98 | 1.9195 to 10.922 (3 runs) | met |
-| lp_offset_corners | 12.902 mV | at least -50, at most 50 | ss_n40C_1v62 | -6.2888 to 12.902 (3 runs) | met |
-| i_wake_mean | 937.66 uA | at most 1000 | tt_027C_1v80 |  | met |
-| cal_loop_pm | 61.196 deg | at least 60 | ff_085C_1v98 | 61.196 to 62.993 (3 runs) | met |
-| overload_recovery | 1.8449 us | at most 3 | ss_n40C_1v62 | 1.3019 to 1.8449 (3 runs) | met |
-| wake_up_mismatch_corners | 2.7712 us | at most 3 | ss_n40C_1v62 sample 2 | 2.3094 to 2.7712 (20 runs) | met |
-| ready_after_settle_mismatch_corners | 176.47 ns | at least 0 | ss_n40C_1v62 sample 2 | 176.47 to 638.29 (20 runs) | met |
-| bp_offset_mismatch_corners | -28.715 mV | at least -50, at most 50 | ss_n40C_1v62 sample 2 | -28.715 to 23.003 (20 runs) | met |
-| lp_offset_mismatch_corners | 31.817 mV | at least -50, at most 50 | ss_n40C_1v62 sample 3 | -22.948 to 31.817 (20 runs) | met |
-| lp_thd_mismatch_slow | -44.687 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.532 to -44.687 (10 runs) | missed |
-| z_gain_error (signoff/fdccii.toml) | 0.90229 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
+| wake_up_fast | 2.45024 us | at most 1.5 | ss_n40C_1v62 | 2.3598 to 2.4502 (3 runs) | missed (stretch) |
+| bp_noise | 1071.32 uV | at most 150 | ff_085C_1v98 | 931.82 to 1071.3 (3 runs) | missed (stretch) |
+| overload_recovery | 1.93555 us | at most 3 | ss_n40C_1v62 | 1.3867 to 1.9356 (3 runs) | met |
+| bp_offset | 29.5725 mV | at least -50, at most 50 | tt_027C_1v80 sample 18 | -25.558 to 29.573 (30 runs) | met |
+| lp_offset | 24.7683 mV | at least -50, at most 50 | tt_027C_1v80 sample 25 | -24.643 to 24.768 (30 runs) | met |
+| lp_thd_mismatch | -65.7984 dBc | at most -46 | tt_027C_1v80 sample 26 | -76.503 to -65.798 (30 runs) | met |
+| bp_offset_corners | 10.9225 mV | at least -50, at most 50 | ff_085C_1v98 | 1.9195 to 10.922 (3 runs) | met |
+| lp_offset_corners | 12.9074 mV | at least -50, at most 50 | ss_n40C_1v62 | -6.2888 to 12.907 (3 runs) | met |
+| i_wake_mean | 937.695 uA | at most 1000 | tt_027C_1v80 |  | met |
+| cal_loop_pm | 60.6335 deg | at least 60 | ff_085C_1v98 | 60.633 to 62.679 (3 runs) | met |
+| wake_up_mismatch_corners | 2.80177 us | at most 3 | ss_n40C_1v62 sample 2 | 2.3098 to 2.8018 (20 runs) | met |
+| ready_after_settle_mismatch_corners | 145.89 ns | at least 0 | ss_n40C_1v62 sample 2 | 145.89 to 637.86 (20 runs) | met |
+| bp_offset_mismatch_corners | -28.7329 mV | at least -50, at most 50 | ss_n40C_1v62 sample 2 | -28.733 to 23 (20 runs) | met |
+| lp_offset_mismatch_corners | 31.8348 mV | at least -50, at most 50 | ss_n40C_1v62 sample 3 | -22.958 to 31.835 (20 runs) | met |
+| lp_thd_mismatch_slow | -44.6321 dBc | at most -46 | ss_n40C_1v62 sample 8 | -52.356 to -44.632 (10 runs) | missed |
+| z_gain_error (signoff/fdccii.toml) | 0.902288 % | at least -1, at most 1 | ss_n40C_1v62 | 0.80752 to 0.90229 (6 runs) | met |
 
 overload_recovery is the time after a 5-cycle rail-to-rail burst at 1 MHz,
 with a 5 mV threshold shift of each sign on cell C's input pair, from the
@@ -148,23 +148,21 @@ every configuration in `signoff/`, then the open items):
     make test
 
 `.ci/run` installs pytest and calls `make test`. On a fresh clone of commit
-4e9b3a5 with an empty HOME it took 25 minutes 20 seconds on this 8-core
-machine, with nothing else running (2026-12-26): 22 minutes 2 seconds for
-the rows of the whole filter, 2 minutes 18 seconds for its planted faults and
-about a minute for the rest. Its simulation runs add up to about 179
-core-minutes: trim 33.5 (15 runs), thd 32.6 (43), iq 25.9 (33), wake 22.9
-(23), ac 12.9, stab 12.1, model 10.5, overload 7.7, tone 7.0, startup 3.6,
-noise 2.9, flow 1.7, supply 1.4, seqbench 0.2, the planted faults 4.0 and
-the FDCCII's own rows 0.2. Each run is counted from the first file of its
-folder to its last write under `build/signoff/*/`. That is within the 30
-minutes and the 200 core-minutes that CI aims at, so on a 2-core machine it
-would take about 95 minutes. The run of commit 42e7b20, before the last
-clean-up of the scripts, took 26 minutes 6 seconds and about 185
-core-minutes. The run of commit 48354d6 took 37 minutes
-22 seconds and about 265 core-minutes with the same rows, samples and
-corners; the transients now use KLU, the wake and start-up runs are
-shorter, and the trim search and the ac bench start their later operating
-points from nodesets of the first.
+2e529fe with an empty HOME it took 6 minutes 4 seconds on this 8-core
+machine, with nothing else running (2026-12-26): 4 minutes 56 seconds for
+the rows of the whole filter, 41 seconds for its planted faults and the rest
+for the build, the tests and the FDCCII's own configuration. Its simulation
+runs add up to about 40 core-minutes: thd 7.6 (43 runs), trim 7.1 (15),
+iq 6.1 (33), wake 5.2 (23), ac 2.6, model 2.4, stab 1.9, overload 1.7,
+tone 1.6, startup 0.9, noise 0.6, flow 0.5, supply 0.3, seqbench 0.1, the
+planted faults 1.2 and the FDCCII's own rows 0.1. Each run is counted from
+the first file of its folder to its last write under `build/signoff/*/`.
+That is within the 30 minutes and the 200 core-minutes that CI aims at, so
+on a 2-core machine it would take about 20 minutes. The CI run of commit
+4e9b3a5 took 25 minutes 20 seconds and about 179 core-minutes with the same
+rows, samples and corners in an earlier session; no run of that commit was
+repeated on this machine, so how much of the difference is the machine
+was not measured.
 
 Longer sweeps are make targets outside CI: `make mismatch` (the rows over
 the mismatch run that repeat the wake-up, the band-pass peak at every code or
@@ -206,15 +204,29 @@ ss_n40C_1v62 (sigma 0.185 us), and the output offsets that the wake bench
 prints have a sigma of 14 mV to 17 mV at every corner: both stand open as
 sigma_margins in `signoff/pending`.
 
-The row f0_trimmed_mismatch was added after that run. Its figures come from
-the trim search's log lines of the same tone runs: every sample at
-ss_n40C_1v62 ends at code 0 and 10 of 30 lie below 970 kHz (least 939.6 kHz,
-sample 17), so the next `make mismatch` fails that row until the trim range
-is widened. It stands in `signoff/pending`, and doc/failures.rst gives the
-cause. After be18722 the wake deck went from 7 us to 6 us (figures within
-5 ns and 0.08 mV over ten samples at ss_n40C_1v62 and ff_085C_1v98), the
-tone bench prints the f0 that it trims to, and an unused constant left the
-trim script; `make mismatch` was not run again.
+The row f0_trimmed_mismatch was added after that run, and the tone bench of
+`make mismatch` was run again for it on the circuits of commit 19e7e69, which
+take f0 at the band-pass peak and re-centre the trim range (`signoff sim
+signoff/mismatch/mismatch.toml tone --samples 30 -j 8` at each corner, FDCCII
+extracted, the other blocks schematic; the wake and ac benches of `make
+mismatch` were not run again):
+
+| row | worst figure | limit | at | over all runs | status |
+| --- | --- | --- | --- | --- | --- |
+| f0_trimmed_mismatch | 972.14 kHz | at least 970, at most 1030 | ss_n40C_1v62 sample 17 | 972.14 to 1020.5 (90 runs) | met |
+| tone_bp_mismatch | -0.331 dB | at least -1.5, at most 1.5 | ff_085C_1v98 sample 24 | -0.331 to 0.284 (90 runs) | met |
+
+Over the samples, f0 at code 0 at ss_n40C_1v62 has a mean of 1009.6 kHz and
+a sigma of 15.1 kHz, and at code 15 at ff_085C_1v98 993.9 kHz and 14.0 kHz,
+so both ends of the trim range are 2.6 sigma from the limits of
+f0_trimmed. That stands open under sigma_margins in `signoff/pending`.
+
+The wake-up, ready and band-pass peak rows of the first table are those of
+commit be18722. Since then the wake deck went from 7 us to 6 us (figures
+within 5 ns and 0.08 mV over ten samples at ss_n40C_1v62 and ff_085C_1v98)
+and commit 19e7e69 added 0.15 pF to each integrating node. Those rows were
+not run again over 30 samples; CI's own rows repeat the wake-up over 10
+samples at ss_n40C_1v62 and ff_085C_1v98.
 
 ## Documents
 
