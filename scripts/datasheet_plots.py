@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ac  # noqa: E402
 import bandpass  # noqa: E402
 import spice  # noqa: E402
 
@@ -104,10 +105,10 @@ def f0_codes(run, out):
     for corner in CORNERS:
         folder = Path(run) / "spec" / "ac" / corner
         try:
-            f0 = [bandpass.f0_khz(folder / f"ac_bp_code_{code}.txt") for code in range(16)]
+            f0 = [bandpass.f0_khz(ac.response_file(folder, code)) for code in range(ac.CODES)]
         except bandpass.ResponseError as error:
             raise PlotError(f"{error} at {corner}")
-        axis.plot(range(16), f0, marker="o", label=corner)
+        axis.plot(range(ac.CODES), f0, marker="o", label=corner)
     axis.axhspan(970, 1030, color="green", alpha=0.1)
     axis.set_xlabel("trim code")
     axis.set_ylabel("band-pass f0 (kHz)")

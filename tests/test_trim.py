@@ -182,7 +182,6 @@ def test_first_deck_without_its_operating_point_fails(tmp_path, monkeypatch):
         trim.f0_evaluator(env, ROOT)([7], 27.0, 1.8)
 
 
-
 def test_stale_response_of_an_earlier_deck_is_not_read(tmp_path, monkeypatch):
     from test_spice import write_op
 
